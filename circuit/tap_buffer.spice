@@ -1,0 +1,21 @@
+* tap_buffer: both phases of a ring tap
+.subckt tap_buffer in out out_b vdd vss
+
+* first inverter, minimum size to keep the ring tap light
+xn1 a in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp1 a in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* phase split
+xn2 b a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp2 b a vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* output drivers, equal size for both phases
+xn3 out a vss vss sg13_lv_nmos w=1u l=0.13u      $ mixer gates and the pad line
+xp3 out a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn4 out_b b vss vss sg13_lv_nmos w=1u l=0.13u
+xp4 out_b b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire loads
+xw1 out vss cparasitic c=3f
+xw2 out_b vss cparasitic c=3f
+.ends tap_buffer

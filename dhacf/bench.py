@@ -1,0 +1,330 @@
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from dhacf import measure, spice, trim
+
+ROOT = Path.cwd()
+ELECTRODE = 330e-15
+ELECTRODE_STEP = 4e-15
+SUPPLIES = (1.08, 1.2, 1.32)
+TEMPERATURES = (-40, 27, 125)
+
+# short ro_pair runs; the rings are kicked, so 30 ns is enough to settle
+PAIR_RUN = dict(stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12)
+
+# chain runs, one beat period to settle and eight to count
+CHAIN_SETTLE_PERIODS = 1.0
+CHAIN_COUNT_PERIODS = 8.3
+CHAIN_MAX_STEP = 100e-12
+CHAIN_TIMEOUT = 3600
+
+# square ripple, peak to peak, at the bench supply
+RIPPLE_VOLTS = 0.05
+RIPPLE_HZ = 20e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Condition:
+    def __init__(self):
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = trim._environment_path(None, "SIGNOFF_HEADER")
+        cells = trim._environment_path(None, "SIGNOFF_NETLIST")
+        self.netlist = self.folder / "netlist.spice"
+        self.netlist.write_text(
+            f".include {cells}\n"
+            f".include {ROOT / 'circuit' / 'ro_pair.spice'}\n"
+            f".include {ROOT / 'circuit' / 'dhacf.spice'}\n")
+        self.vdd = trim.supply_voltage(self.header)
+        self.temp = header_temperature(self.header)
+
+    def at(self, vdd=None, temp=None):
+        if vdd is None and temp is None:
+            return self.header
+        text = self.header.read_text()
+        name = "header"
+        if vdd is not None:
+            text, count = re.subn(r"(?im)^\s*\.param\s+vdd\s*=.*$", f".param vdd={vdd}", text)
+            if count != 1:
+                raise BenchError(f"{self.header}: expected one .param vdd line, found {count}")
+            name += f"_vdd{vdd}"
+        if temp is not None:
+            text, count = re.subn(r"(?im)^\s*\.temp\s+.*$", f".temp {temp}", text)
+            if count != 1:
+                raise BenchError(f"{self.header}: expected one .temp line, found {count}")
+            name += f"_temp{temp}"
+        path = self.folder / (name.replace(".", "p").replace("-", "m") + ".spice")
+        path.write_text(text)
+        return path
+
+    def pair(self, header=None):
+        header = header or self.header
+        folder = self.folder / Path(header).stem
+
+        def measure_at(code, electrode_f):
+            return trim.measure_pair(code, electrode_f, folder, header, self.netlist,
+                                     **PAIR_RUN)
+        return measure_at
+
+
+def header_temperature(header):
+    found = re.search(r"(?im)^\s*\.temp\s+([0-9.eE+-]+)", Path(header).read_text())
+    if not found:
+        raise BenchError(f"{header} sets no temperature")
+    return float(found.group(1))
+
+
+def report(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def trimmed(measure_at):
+    result = trim.choose_code(lambda code: measure_at(code, ELECTRODE), low=64, high=96)
+    report("code", result.code)
+    report("ratio", result.ratio)
+    f_ref, f_s = result.measurements[result.code]
+    report("f_ref_mhz", f_ref / 1e6)
+    report("f_s_mhz", f_s / 1e6)
+    return result
+
+
+def shift_pct(ratios, reference):
+    return 100 * (max(ratios) - min(ratios)) / reference
+
+
+# chain deck
+
+def chain_deck(condition, code, name, stop_s, ripple):
+    supply = "vsupply supply 0 {vdd}"
+    if ripple:
+        half = RIPPLE_VOLTS / 2
+        width = 0.5 / RIPPLE_HZ - 1e-9
+        supply = (f"vsupply supply 0 pulse({{vdd-{half}}} {{vdd+{half}}} 0 1n 1n "
+                  f"{width:.4e} {1 / RIPPLE_HZ:.4e})")
+    sense_bits = trim.bits(trim.MID_CODE)
+    ref_bits = trim.bits(code)
+    lines = [
+        f"dhacf chain at reference trim code {code}",
+        f".include {condition.header}",
+        f".include {condition.netlist}",
+        "",
+        "* bench supply",
+        supply,
+        "rsupply supply vdd 1",
+        "cbench vdd 0 100p",
+        "vground vss 0 0",
+        "",
+        "* electrode, off chip",
+        f"celectrode electrode 0 {ELECTRODE:.6e}",
+        "",
+        "* static trim pins",
+    ]
+    lines += [f"rts{k} ts{k} {'vdd' if sense_bits[k] else 'vss'} 1k" for k in range(7)]
+    lines += [f"rtr{k} tr{k} {'vdd' if ref_bits[k] else 'vss'} 1k" for k in range(7)]
+    ports = " ".join([f"ts{k}" for k in range(7)] + [f"tr{k}" for k in range(7)])
+    lines += [
+        "",
+        f"xdut electrode {ports} beat ref_clk sense_clk vdd vss dhacf",
+        "",
+        "* counter input stages and their wiring",
+    ]
+    for net in ("beat", "ref_clk", "sense_clk"):
+        lines += [
+            f"xload_n_{net} load_{net} {net} vss vss sg13_lv_nmos w=0.42u l=0.13u",
+            f"xload_p_{net} load_{net} {net} vdd vdd sg13_lv_pmos w=0.84u l=0.13u",
+            f"xwire_{net} {net} vss cparasitic c=10f",
+        ]
+    lines += [
+        "",
+        ".ic v(electrode)=0 v(xdut.xpair.load_r)=0",
+        ".options method=gear reltol=1e-4",
+        f".tran {CHAIN_MAX_STEP:.4e} {stop_s:.4e} 0 {CHAIN_MAX_STEP:.4e}",
+        "",
+        ".control",
+        "save beat ref_clk sense_clk vsupply#branch",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat v(beat) v(ref_clk) v(sense_clk) vsupply#branch",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_chain(condition, code, beat_hz, name, ripple=False):
+    period = 1 / beat_hz
+    start = CHAIN_SETTLE_PERIODS * period
+    stop = start + CHAIN_COUNT_PERIODS * period
+    deck = chain_deck(condition, code, name, stop, ripple)
+    spice.run(deck, condition.folder, name, CHAIN_TIMEOUT, outputs=[f"{name}.dat"])
+    time, vectors = measure.read_wrdata(condition.folder / f"{name}.dat")
+    if len(vectors) != 4:
+        raise BenchError(f"{name}.dat holds {len(vectors)} vectors, 4 expected")
+    beat, ref_clk, sense_clk, current = vectors.values()
+    return chain_figures(time, beat, ref_clk, sense_clk, current, condition.vdd, start, stop)
+
+
+def chain_figures(time, beat, ref_clk, sense_clk, current, vdd, start, stop):
+    band = 0.2 * vdd
+    f_ref = measure.frequency(measure.crossings(time, ref_clk, vdd / 2, "rise", band), start)
+    f_s = measure.frequency(measure.crossings(time, sense_clk, vdd / 2, "rise", band), start)
+    times, directions = measure.edges(time, beat, vdd / 2, band)
+    kept = times >= start
+    times, directions = times[kept], directions[kept]
+    rises = times[directions == 1]
+    f_beat = measure.frequency(rises)
+
+    # windows open a quarter period ahead of each rise, so a few percent of drift
+    # between the measured and the expected beat does not move an edge across
+    expected = 1 / (f_ref - f_s)
+    worst_edges = measure.edges_per_beat((times, directions), expected,
+                                         rises[0] - expected / 4, rises[-1] + expected / 4)
+
+    window = (time >= start) & (time <= stop)
+    span = time[window][-1] - time[window][0]
+    power = -vdd * np.trapezoid(current[window], time[window]) / span
+    return dict(f_ref=f_ref, f_s=f_s, f_beat=f_beat, edges=worst_edges, periods=len(rises) - 1,
+                power=power)
+
+
+def report_chain(result, prefix=""):
+    report(prefix + "f_ref_mhz", result["f_ref"] / 1e6)
+    report(prefix + "f_s_mhz", result["f_s"] / 1e6)
+    report(prefix + "beat_khz", result["f_beat"] / 1e3)
+    report(prefix + "beat_periods", result["periods"])
+    report(prefix + "edges_per_beat_worst", result["edges"])
+
+
+# benches
+
+def bench_chain(condition):
+    result = trimmed(condition.pair())
+    f_ref, f_s = result.measurements[result.code]
+    chain = run_chain(condition, result.code, f_ref - f_s, "chain")
+    report_chain(chain)
+    report("ratio_chain", 1 - chain["f_s"] / chain["f_ref"])
+    report("power_mw", chain["power"] * 1e3)
+
+    # a beat with extra or missing edges has no frequency to compare
+    if chain["edges"] != 2:
+        print(f"chain: {chain['edges']} output edges in one beat period, so no beat error is given",
+              file=sys.stderr)
+        return 1
+    report("beat_error_pct",
+           measure.beat_error_pct(chain["f_beat"], chain["f_ref"], chain["f_s"]))
+    return 0
+
+
+def bench_sense(condition):
+    measure_at = condition.pair()
+    result = trimmed(measure_at)
+    f_ref, f_s = result.measurements[result.code]
+    f_ref_step, f_s_step = measure_at(result.code, ELECTRODE + ELECTRODE_STEP)
+    beat = f_ref - f_s
+    beat_step = f_ref_step - f_s_step
+    report("beat_khz", beat / 1e3)
+    report("beat_step_khz", beat_step / 1e3)
+    report("khz_per_ff", (beat_step - beat) / 1e3 / (ELECTRODE_STEP * 1e15))
+    return 0
+
+
+def bench_supply(condition):
+    result = trimmed(condition.pair())
+    ratios = []
+    for vdd in SUPPLIES:
+        if abs(vdd - condition.vdd) < 1e-6:
+            ratio = result.ratio
+        else:
+            f_ref, f_s = condition.pair(condition.at(vdd=vdd))(result.code, ELECTRODE)
+            ratio = trim.beat_ratio(f_ref, f_s)
+        report(f"ratio_{int(round(vdd * 100))}", ratio)
+        ratios.append(ratio)
+    report("ratio_shift_pct", shift_pct(ratios, result.ratio))
+    return 0
+
+
+def bench_temp(condition):
+    result = trimmed(condition.pair())
+    ratios = []
+    for temp in TEMPERATURES:
+        if abs(temp - condition.temp) < 1e-6:
+            ratio = result.ratio
+        else:
+            f_ref, f_s = condition.pair(condition.at(temp=temp))(result.code, ELECTRODE)
+            ratio = trim.beat_ratio(f_ref, f_s)
+        report(f"ratio_{'m' if temp < 0 else ''}{abs(temp)}c", ratio)
+        ratios.append(ratio)
+    report("ratio_shift_pct", shift_pct(ratios, result.ratio))
+    return 0
+
+
+def bench_trim(condition):
+    measure_at = condition.pair()
+    result = trimmed(measure_at)
+    stepped = trim.beat_ratio(*measure_at(result.code, ELECTRODE + ELECTRODE_STEP))
+    per_ff = trim.ratio_per_ff(result.ratio, stepped, ELECTRODE_STEP * 1e15)
+    ratio_mid = trim.beat_ratio(*result.measurements[trim.MID_CODE])
+    f_ref = result.measurements[result.code][0]
+    report("step_ff", trim.step_ff(result.step, per_ff))
+    report("residual_ff", trim.residual_ff(result.ratio, trim.TARGET, per_ff))
+    report("offset_ff", trim.offset_ff(ratio_mid, trim.TARGET, per_ff))
+    report("gate_cycles", trim.gate_cycles(f_ref))
+    return 0
+
+
+def bench_ripple(condition):
+    result = trimmed(condition.pair())
+    f_ref, f_s = result.measurements[result.code]
+    with ThreadPoolExecutor(2) as pool:
+        clean = pool.submit(run_chain, condition, result.code, f_ref - f_s, "clean")
+        rippled = pool.submit(run_chain, condition, result.code, f_ref - f_s, "ripple", True)
+        clean, rippled = clean.result(), rippled.result()
+    report_chain(clean, "clean_")
+    report_chain(rippled, "ripple_")
+    for name, chain in (("clean", clean), ("ripple", rippled)):
+        if chain["edges"] != 2:
+            print(f"ripple: {chain['edges']} output edges in one beat period of the {name} run",
+                  file=sys.stderr)
+            return 1
+    report("beat_shift_pct", 100 * abs(rippled["f_beat"] - clean["f_beat"]) / clean["f_beat"])
+    return 0
+
+
+BENCHES = {
+    "chain": bench_chain,
+    "sense": bench_sense,
+    "supply": bench_supply,
+    "temp": bench_temp,
+    "trim": bench_trim,
+    "ripple": bench_ripple,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dhacf.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    try:
+        return BENCHES[arguments.bench](Condition())
+    except (BenchError, trim.TrimError, spice.SimulationError,
+            measure.MeasurementError, ValueError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

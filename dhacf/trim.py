@@ -1,0 +1,244 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dhacf import measure as measurement
+from dhacf import spice
+
+TARGET = 0.04
+CODES = 128
+MID_CODE = 64
+GATE_LIMIT = 2**18 - 1
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int
+    ratio: float
+    step: float
+    measurements: dict = field(default_factory=dict)
+
+
+def beat_ratio(f_ref, f_s):
+    if f_ref <= 0:
+        raise TrimError(f"reference frequency {f_ref:g} Hz is not positive")
+    return (f_ref - f_s) / f_ref
+
+
+def choose_code(measure, target=TARGET, low=16, high=112, walk=4):
+    measurements = {}
+
+    def ratio_at(code):
+        if code not in measurements:
+            measurements[code] = tuple(measure(code))
+        return beat_ratio(*measurements[code])
+
+    # straight line through two codes
+    ratio_low = ratio_at(low)
+    ratio_high = ratio_at(high)
+    slope = (ratio_high - ratio_low) / (high - low)
+    if slope == 0:
+        raise TrimError(f"beat ratio {ratio_low:.5f} does not move between codes {low} and {high}")
+    guess = round(low + (target - ratio_low) / slope)
+    guess = min(max(guess, 0), CODES - 1)
+
+    # the guess and its neighbours
+    for code in (guess - 1, guess, guess + 1):
+        if 0 <= code < CODES:
+            ratio_at(code)
+
+    # A bowed curve can put the answer several codes off the line, so step
+    # again from the nearest code with the local slope until nothing new is asked.
+    for _ in range(walk):
+        best = min(measurements, key=lambda code: abs(ratio_at(code) - target))
+        local = _local_step(best, measurements, ratio_at)
+        if local == 0:
+            break
+        guess = min(max(round(best + (target - ratio_at(best)) / local), 0), CODES - 1)
+        wanted = [c for c in (guess - 1, guess, guess + 1)
+                  if 0 <= c < CODES and c not in measurements]
+        if not wanted:
+            break
+        for code in wanted:
+            ratio_at(code)
+    best = min(measurements, key=lambda code: abs(ratio_at(code) - target))
+    return TrimResult(best, ratio_at(best), _local_step(best, measurements, ratio_at),
+                      measurements)
+
+
+def _local_step(code, measurements, ratio_at):
+    below, above = code - 1, code + 1
+    if below in measurements and above in measurements:
+        return (ratio_at(above) - ratio_at(below)) / 2
+    if above in measurements:
+        return ratio_at(above) - ratio_at(code)
+    if below in measurements:
+        return ratio_at(code) - ratio_at(below)
+    return 0.0
+
+
+def ratio_per_ff(ratio_nominal, ratio_stepped, step_ff=4.0):
+    return (ratio_stepped - ratio_nominal) / step_ff
+
+
+def residual_ff(ratio, target, ratio_per_ff):
+    if ratio_per_ff <= 0:
+        raise TrimError(
+            f"beat ratio moves {ratio_per_ff:.3g} per fF of electrode, it must rise with the electrode")
+    return abs(ratio - target) / ratio_per_ff
+
+
+def offset_ff(ratio_mid, target, ratio_per_ff):
+    return residual_ff(ratio_mid, target, ratio_per_ff)
+
+
+def step_ff(step, ratio_per_ff):
+    return residual_ff(step, 0.0, ratio_per_ff)
+
+
+def gate_cycles(f_ref, gate_s=1e-3):
+    cycles = round(f_ref * gate_s)
+    if cycles < 1:
+        raise ValueError(f"gate of {gate_s:g} s holds no cycle of {f_ref:g} Hz")
+    if cycles > GATE_LIMIT:
+        raise ValueError(
+            f"gate of {gate_s:g} s at {f_ref / 1e6:.3f} MHz needs {cycles} cycles, "
+            f"gate_cycles holds at most {GATE_LIMIT}")
+    return cycles
+
+
+def procedure(measure_at, target=TARGET, electrode_f=330e-15, step_f=4e-15):
+    result = choose_code(lambda code: measure_at(code, electrode_f), target)
+    f_ref, f_s = result.measurements[result.code]
+
+    # electrode step at the chosen code
+    stepped = beat_ratio(*measure_at(result.code, electrode_f + step_f))
+    slope = ratio_per_ff(result.ratio, stepped, step_f * 1e15)
+
+    # untrimmed
+    if MID_CODE not in result.measurements:
+        result.measurements[MID_CODE] = tuple(measure_at(MID_CODE, electrode_f))
+    ratio_mid = beat_ratio(*result.measurements[MID_CODE])
+
+    return {
+        "code": result.code,
+        "step_ff": step_ff(result.step, slope),
+        "residual_ff": residual_ff(result.ratio, target, slope),
+        "offset_ff": offset_ff(ratio_mid, target, slope),
+        "gate_cycles": gate_cycles(f_ref),
+        "f_ref_mhz": f_ref / 1e6,
+        "f_s_mhz": f_s / 1e6,
+        "ratio": result.ratio,
+    }
+
+
+def bits(code, count=7):
+    if not 0 <= code < 2**count:
+        raise TrimError(f"trim code {code} is outside 0..{2**count - 1}")
+    return [(code >> k) & 1 for k in range(count)]
+
+
+def supply_voltage(header):
+    text = Path(header).read_text()
+    found = re.search(r"^\s*\.param\s+.*\bvdd\s*=\s*([0-9.eE+-]+)", text,
+                      re.IGNORECASE | re.MULTILINE)
+    if found:
+        return float(found.group(1))
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    raise TrimError(f"{header} sets no vdd and SIGNOFF_VDD is unset")
+
+
+def _environment_path(value, variable):
+    value = value or os.environ.get(variable)
+    if not value:
+        raise TrimError(f"{variable} is not set")
+    path = Path(value).resolve()
+    if not path.is_file():
+        raise TrimError(f"{variable} names {path}, which does not exist")
+    return path
+
+
+def pair_deck(code_ref, electrode_f, header, netlist, name, stop_s, max_step_s,
+              kick_nodes):
+    lines = [
+        f"ro_pair frequencies at reference trim code {code_ref}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* bench supply",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        "cbench vdd 0 100p $ bench decoupling, no on-chip decoupling assumed",
+        "vground vss 0 0",
+        "",
+        "* electrode, off chip",
+        f"celectrode electrode 0 {electrode_f:.6e}",
+        "",
+        "* static trim pins",
+    ]
+    sense_code = bits(MID_CODE)
+    ref_code = bits(code_ref)
+    for k in range(7):
+        lines.append(f"rts{k} ts{k} {'vdd' if sense_code[k] else 'vss'} 1k")
+    for k in range(7):
+        lines.append(f"rtr{k} tr{k} {'vdd' if ref_code[k] else 'vss'} 1k")
+    ports = " ".join([f"ts{k}" for k in range(7)] + [f"tr{k}" for k in range(7)])
+    lines += [
+        "",
+        "* tap loads",
+        "csense sense vss 5f $ mixer gate stand-in",
+        "csense_b sense_b vss 5f $ mixer gate stand-in",
+        "cref ref vss 5f $ mixer gate stand-in",
+        "cref_b ref_b vss 5f $ mixer gate stand-in",
+        "",
+        f"xpair electrode {ports} sense sense_b ref ref_b vdd vss ro_pair",
+        "",
+        "* kick both rings off the metastable point",
+        ".ic " + " ".join(f"v({node})=0" for node in kick_nodes),
+        "",
+        ".options method=gear reltol=1e-4",
+        f".tran {max_step_s:.4e} {stop_s:.4e} 0 {max_step_s:.4e}",
+        "",
+        ".control",
+        "save ref sense",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat v(ref) v(sense)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def measure_pair(code_ref, electrode_f, folder, header=None, netlist=None, vdd=None,
+                 stop_s=300e-9, skip_s=100e-9, max_step_s=10e-12, timeout_s=900,
+                 kick_nodes=("electrode", "xpair.load_r")):
+    header = _environment_path(header, "SIGNOFF_HEADER")
+    netlist = _environment_path(netlist, "SIGNOFF_NETLIST")
+    if vdd is None:
+        vdd = supply_voltage(header)
+    name = f"pair_code{code_ref}_electrode{electrode_f * 1e15:.3f}ff".replace(".", "p")
+
+    deck = pair_deck(code_ref, electrode_f, header, netlist, name, stop_s, max_step_s,
+                     kick_nodes)
+    spice.run(deck, folder, name, timeout_s, outputs=[f"{name}.dat"])
+
+    time, vectors = measurement.read_wrdata(Path(folder) / f"{name}.dat",
+                                            names=["v(ref)", "v(sense)"])
+    band = 0.1 * vdd
+    frequencies = []
+    for vector in ("v(ref)", "v(sense)"):
+        rises = measurement.crossings(time, vectors[vector], vdd / 2, "rise", band)
+        try:
+            frequencies.append(measurement.frequency(rises, skip_s))
+        except measurement.MeasurementError as error:
+            raise spice.SimulationError(f"{name}: {vector}: {error}") from None
+    return tuple(frequencies)
