@@ -34,13 +34,14 @@ cref ref_clk vss 20f
 csense sense_clk vss 20f
 
 .options method=gear reltol=1e-4
-.save v(xdut.xpair.tap_s) v(xdut.xpair.tap_r)
 .tran 100p 2.2u 0 100p
 
-* rail to rail once the third rise passes 90% and the third fall passes 10%
-.meas tran sense_high when v(xdut.xpair.tap_s)={0.9*vdd} rise=3
-.meas tran sense_low when v(xdut.xpair.tap_s)={0.1*vdd} fall=3
-.meas tran ref_high when v(xdut.xpair.tap_r)={0.9*vdd} rise=3
-.meas tran ref_low when v(xdut.xpair.tap_r)={0.1*vdd} fall=3
-.meas tran ring_start_us param='1e6*max(max(sense_high, sense_low), max(ref_high, ref_low))'
+* the post script finds when each tap swings rail to rail
+.control
+save v(xdut.xpair.tap_s) v(xdut.xpair.tap_r)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata start.dat v(xdut.xpair.tap_s) v(xdut.xpair.tap_r)
+.endc
 .end

@@ -8,4 +8,10 @@ XMP3 vss trip top vdd sg13_lv_pmos w=0.4u l=5u ng=1 $ weak feedback keeps hyster
 
 XMN4 out trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives the counter input flop
 XMP4 out trip vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* wire loads
+xw1 trip vss cparasitic c=1f
+xw2 bottom vss cparasitic c=0.5f
+xw3 top vss cparasitic c=0.5f
+xw4 out vss cparasitic c=2f
 .ends schmitt

@@ -20,7 +20,7 @@ PAIR_RUN = dict(stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12)
 
 # chain runs, one beat period to settle and eight to count
 CHAIN_SETTLE_PERIODS = 1.0
-CHAIN_COUNT_PERIODS = 8.3
+CHAIN_COUNT_PERIODS = 8.6
 CHAIN_MAX_STEP = 100e-12
 CHAIN_TIMEOUT = 3600
 
@@ -95,8 +95,8 @@ def trimmed(measure_at):
     report("code", result.code)
     report("ratio", result.ratio)
     f_ref, f_s = result.measurements[result.code]
-    report("f_ref_mhz", f_ref / 1e6)
-    report("f_s_mhz", f_s / 1e6)
+    report("pair_f_ref_mhz", f_ref / 1e6)
+    report("pair_f_s_mhz", f_s / 1e6)
     return result
 
 
@@ -149,7 +149,10 @@ def chain_deck(condition, code, name, stop_s, ripple):
     lines += [
         "",
         ".ic v(electrode)=0 v(xdut.xpair.load_r)=0",
-        ".options method=gear reltol=1e-4",
+        "",
+        "* With the default tolerances the chain stops on a timestep too small at vdd,",
+        "* at a point that moves with the step limit and the run length.",
+        ".options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 trtol=1",
         f".tran {CHAIN_MAX_STEP:.4e} {stop_s:.4e} 0 {CHAIN_MAX_STEP:.4e}",
         "",
         ".control",
@@ -239,6 +242,11 @@ def bench_sense(condition):
     report("beat_khz", beat / 1e3)
     report("beat_step_khz", beat_step / 1e3)
     report("khz_per_ff", (beat_step - beat) / 1e3 / (ELECTRODE_STEP * 1e15))
+
+    # slope of the sensing period against load, for the loaded-stage share
+    report("f_s_step_mhz", f_s_step / 1e6)
+    report("period_slope_ps_per_ff",
+           measure.period_slope(f_s, f_s_step, ELECTRODE_STEP * 1e15) * 1e12)
     return 0
 
 
@@ -304,6 +312,29 @@ def bench_ripple(condition):
     return 0
 
 
+def start_figures(folder, vdd, name="start.dat"):
+    time, vectors = measure.read_wrdata(Path(folder) / name)
+    if len(vectors) != 2:
+        raise BenchError(f"{name} holds {len(vectors)} vectors, the two ring taps expected")
+    starts = [measure.start_time(time, wave, vdd) for wave in vectors.values()]
+    if None in starts:
+        # a ring that has not started is reported at the run length, which fails the row
+        stopped = [tap for tap, start in zip(vectors, starts) if start is None]
+        print(f"start: {', '.join(stopped)} did not swing rail to rail within "
+              f"{time[-1] * 1e6:.3g} us", file=sys.stderr)
+        return time[-1]
+    return max(starts)
+
+
+def post_start():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    report("ring_start_us", start_figures(folder, float(vdd)) * 1e6)
+    return 0
+
+
 BENCHES = {
     "chain": bench_chain,
     "sense": bench_sense,
@@ -316,9 +347,11 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dhacf.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted([*BENCHES, "start"]))
     arguments = parser.parse_args(argv)
     try:
+        if arguments.bench == "start":
+            return post_start()
         return BENCHES[arguments.bench](Condition())
     except (BenchError, trim.TrimError, spice.SimulationError,
             measure.MeasurementError, ValueError) as error:

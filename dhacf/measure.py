@@ -176,3 +176,39 @@ def worst(figures, larger_is_worse):
     if any(np.isnan(f) for f in figures):
         raise MeasurementError("a figure is not a number")
     return max(figures) if larger_is_worse else min(figures)
+
+
+def level_crossings(time, value, level, direction):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasurementError("time and value must be 1-d arrays of one length")
+    if direction not in ("rise", "fall"):
+        raise MeasurementError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    before, after = value[:-1], value[1:]
+    if direction == "rise":
+        found = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        found = np.nonzero((before > level) & (after <= level))[0]
+    v0, v1 = before[found], after[found]
+    return time[found] + (level - v0) * (time[found + 1] - time[found]) / (v1 - v0)
+
+
+def start_time(time, value, vdd, swings=3):
+    # started once the swing-th rise past 90% and the swing-th fall past 10% of vdd are both seen
+    if vdd <= 0:
+        raise MeasurementError("supply must be positive")
+    rises = level_crossings(time, value, 0.9 * vdd, "rise")
+    falls = level_crossings(time, value, 0.1 * vdd, "fall")
+    if len(rises) < swings or len(falls) < swings:
+        return None
+    return max(rises[swings - 1], falls[swings - 1])
+
+
+def period_slope(f_before, f_after, step):
+    # period added per unit of load between two runs
+    if f_before <= 0 or f_after <= 0:
+        raise MeasurementError("frequencies must be positive")
+    if step == 0:
+        raise MeasurementError("load step must not be zero")
+    return (1 / f_after - 1 / f_before) / step

@@ -137,3 +137,13 @@ trigger input spans 0.341 to 0.660 VDD against thresholds of 0.363 and
 resistors by 0.85 moves the xss ripple to 0.105 VDD, and leaving them 10%
 longer leaves only 0.007 VDD at xff. Threshold mismatch of the trigger was not
 simulated.
+
+The reference frequencies of the block runs above were taken from the plan,
+which expected a transistor-limited ring. The built ring's period is set by
+rhigh and cap_cmim like the filter's corner, so in the whole chain the
+reference runs at 43.8 MHz at xff and 70.1 MHz at xss, where the filter's time
+constant is longest and shortest, and the product of the two moves far less
+than the block runs assumed. The chain bench gives two edges per beat period
+at tt, slow, fast, xff and xss. The block runs were made before the trigger's
+internal nodes got their wire loads (see the design failures), and they were
+not repeated.

@@ -217,3 +217,22 @@ def test_worst_refuses_empty_and_nan():
         measure.worst([], larger_is_worse=True)
     with pytest.raises(MeasurementError):
         measure.worst([1.0, float("nan")], larger_is_worse=False)
+
+
+# period against load
+
+def test_period_slope_known_answer():
+    # 50 MHz to 49.5 MHz over 4 fF: 20 ns to 20.202 ns, 50.5 ps per fF
+    assert measure.period_slope(50e6, 49.5e6, 4.0) == pytest.approx(5.0505e-11, rel=1e-4)
+
+
+def test_period_slope_sign_follows_the_order():
+    assert measure.period_slope(49.5e6, 50e6, 4.0) == pytest.approx(-5.0505e-11, rel=1e-4)
+    assert measure.period_slope(50e6, 49.5e6, -4.0) == pytest.approx(-5.0505e-11, rel=1e-4)
+
+
+def test_period_slope_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.period_slope(0, 49.5e6, 4.0)
+    with pytest.raises(MeasurementError):
+        measure.period_slope(50e6, 49.5e6, 0)
