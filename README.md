@@ -29,7 +29,7 @@ capacitance, which makes the beat ratio follow the electrode and little else.
 The figures below come from the schematic with estimated wire loads and junction
 areas, trimmed at each condition with a 330 fF electrode. Each is the output of
 one `signoff sim` run of that bench at that corner on the circuits of this
-commit. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+commit, and `signoff run` in CI gave the same figures. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 125 C, bcs passives). The crossings xff (ff,
 1.32 V, -40 C, wcs) and xss (ss, 1.08 V, 125 C, bcs) are corners of the
 configuration as well. Nothing here is from an extracted layout or from the
@@ -46,7 +46,7 @@ model yet.
 | trim_residual, 10 samples | 1 fF | | 0.68 fF | 0.57 fF | | |
 | trim_offset, 10 samples (reported) | | | 49.5 fF | 53.3 fF | | |
 | power | 0.3 mW | 0.237 mW | | | | |
-| temperature_ratio, -40 to 125 C (stretch) | 5% | 10.2% | | | | |
+| temperature_ratio, -40 to 125 C (stretch) | 5% | 10.2% | 11.2% | 9.2% | 7.8% | 13.2% |
 
 At typical the chain runs at f_ref 54.35 MHz and f_s 52.19 MHz with a beat of
 2154.8 kHz (ratio 0.0397, trim code 64). The trim codes chosen over the mismatch
@@ -90,7 +90,8 @@ One simulated microsecond of the whole chain took about 55 s at typical, and
 43 to 75 s at the other corners, with five chain runs sharing the 8 cores (one
 ngspice thread each). A trimmed chain run at typical simulates 4.4 us after a
 trim search of about ten 160 ns runs of ro_pair, and takes about 4.5 minutes.
-@CI_TIME@ The budget is 25 minutes on 8 cores.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 585 s,
+about 10 minutes, on 8 cores, of which `signoff run` took 9.5 minutes. The budget is 25 minutes on 8 cores.
 
 ## Documents
 
