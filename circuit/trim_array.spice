@@ -2,7 +2,7 @@
 
 * bit 0, one unit
 xunit0_0 node plate0 cap_cmim w=1.15u l=1.15u $ smallest legal plate, about 2.2 ff
-xswitch0 plate0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u $ unit switch per unit cap, with the junction of an unshared drain, so every open unit leaves the same step
+xswitch0 plate0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u $ unit switch per unit cap, each with the junction of an unshared drain, as with one switch a unit
 xtop0 node vss cparasitic c=0.24f $ top plate to substrate, per unit 0.24 ff
 xfringe0 node plate0 cparasitic c=0.14f $ top metal over the bottom plate, per unit 0.14 ff
 xbottom0 plate0 vss cparasitic c=0.50f $ bottom plate and its route to the switch, per unit 0.5 ff

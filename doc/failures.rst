@@ -20,7 +20,9 @@ Supply ratio of the Schmitt ring
 With the Schmitt feedback gated by the tap, the beat ratio of the pair moved
 5.5% from 1.08 to 1.32 V at typical. The loop delay of the Schmitt inverter,
 about 1.5 ns per edge, does not scale with the load and falls with supply. The
-attempts, each on the pair at typical and code 64:
+attempts, each on the pair at typical and code 64, were short ro_pair runs of the
+schematic through the trim procedure's pair deck, outside signoff, and their
+scripts were not kept:
 
 ================================================  ===========
 change                                            ratio shift
@@ -59,7 +61,7 @@ Runs with the mismatch of one device group turned off at a time (kit device
 subcircuits copied into the run folder with that group's spread scaled by
 1e-6, so every other draw stays the same) put most of the worst sample's shift
 on the 0.13 um stage-1 feedback pair. The attempts, on the slow corner's
-samples 1, 2 and 3:
+samples 1, 2 and 3, in ro_pair runs of the schematic outside signoff:
 
 =========================================================  =====================
 change                                                     shift, samples 1/2/3

@@ -143,7 +143,7 @@ which expected a transistor-limited ring. The built ring's period is set by
 rhigh and cap_cmim like the filter's corner, so in the whole chain the
 reference runs at 43.8 MHz at xff and 70.1 MHz at xss, where the filter's time
 constant is longest and shortest, and the product of the two moves far less
-than the block runs assumed. The chain bench gives two edges per beat period
-at tt, slow, fast, xff and xss. The block runs were made before the trigger's
+than the block runs assumed. The chain bench (``signoff sim``, schematic)
+gives two edges per beat period at tt, slow, fast, xff and xss. The block runs were made before the trigger's
 internal nodes got their wire loads (see the design failures), and they were
 not repeated.
