@@ -7,7 +7,7 @@ TRIM_PROBE := build/trim_unit
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup chain unit signoff pending test trim_step trim_probe clean
+.PHONY: all setup chain unit signoff pending test trim_step trim_probe crossings clean
 
 all: test
 
@@ -39,6 +39,10 @@ test: unit signoff pending
 # trim array capacitance and step against code, typical, outside CI
 trim_step: $(SPICEINIT)
 	cd benches && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b trim_step.sp
+
+# start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives, outside CI
+crossings: setup
+	signoff sim benches/crossings.toml start sense supply chain --corner xfl --samples 0 --out build/crossings
 
 # one 1.15 um cap_cmim: layout, kit DRC, extraction, plate capacitance
 # Magic exits 0 after a script error, so the old GDS is removed first and a failed probe stops at DRC.

@@ -1,6 +1,9 @@
 dhacf start-up from a 1 us supply ramp
 .include $ROOT/circuit/ro_pair.spice
 .include $ROOT/circuit/dhacf.spice
+.param electrode=330f
+.param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1
+.param tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 tr5=0 tr6=1
 
 * supply ramp through the bench source impedance, no initial conditions
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -8,30 +11,7 @@ rsupply supply vdd 1
 cbench vdd 0 100p
 vground vss 0 0
 
-* electrode and trim pins, both arrays at 1000000
-celectrode electrode 0 330f
-rts6 ts6 vdd 1k
-rtr6 tr6 vdd 1k
-rts0 ts0 vss 1k
-rts1 ts1 vss 1k
-rts2 ts2 vss 1k
-rts3 ts3 vss 1k
-rts4 ts4 vss 1k
-rts5 ts5 vss 1k
-rtr0 tr0 vss 1k
-rtr1 tr1 vss 1k
-rtr2 tr2 vss 1k
-rtr3 tr3 vss 1k
-rtr4 tr4 vss 1k
-rtr5 tr5 vss 1k
-
-xdut electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6
-+ beat ref_clk sense_clk vdd vss dhacf
-
-* counter inputs and pad lines
-cbeat beat vss 5f
-cref ref_clk vss 20f
-csense sense_clk vss 20f
+.include $ROOT/benches/macro.spice
 
 .options method=gear reltol=1e-4
 .tran 100p 2.2u 0 100p

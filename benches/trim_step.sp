@@ -42,8 +42,38 @@ xnext innernext n0 n1 n2 n3 n4 n5 n6 vdd 0 trim_array
 
 * open bottom plates start near their settled level
 * Their mean is set by junction leakage and takes microseconds to settle at the cold corner.
-.ic v(xtrim.plate6)=0.17 v(xnext.plate0)=0.17 v(xnext.plate1)=0.17 v(xnext.plate2)=0.17
-+ v(xnext.plate3)=0.17 v(xnext.plate4)=0.17 v(xnext.plate5)=0.17
+.ic v(xtrim.xbit6_0.plate)=0.17 v(xtrim.xbit6_1.plate)=0.17 v(xtrim.xbit6_2.plate)=0.17 v(xtrim.xbit6_3.plate)=0.17
++ v(xtrim.xbit6_4.plate)=0.17 v(xtrim.xbit6_5.plate)=0.17 v(xtrim.xbit6_6.plate)=0.17 v(xtrim.xbit6_7.plate)=0.17
++ v(xtrim.xbit6_8.plate)=0.17 v(xtrim.xbit6_9.plate)=0.17 v(xtrim.xbit6_10.plate)=0.17 v(xtrim.xbit6_11.plate)=0.17
++ v(xtrim.xbit6_12.plate)=0.17 v(xtrim.xbit6_13.plate)=0.17 v(xtrim.xbit6_14.plate)=0.17 v(xtrim.xbit6_15.plate)=0.17
++ v(xtrim.xbit6_16.plate)=0.17 v(xtrim.xbit6_17.plate)=0.17 v(xtrim.xbit6_18.plate)=0.17 v(xtrim.xbit6_19.plate)=0.17
++ v(xtrim.xbit6_20.plate)=0.17 v(xtrim.xbit6_21.plate)=0.17 v(xtrim.xbit6_22.plate)=0.17 v(xtrim.xbit6_23.plate)=0.17
++ v(xtrim.xbit6_24.plate)=0.17 v(xtrim.xbit6_25.plate)=0.17 v(xtrim.xbit6_26.plate)=0.17 v(xtrim.xbit6_27.plate)=0.17
++ v(xtrim.xbit6_28.plate)=0.17 v(xtrim.xbit6_29.plate)=0.17 v(xtrim.xbit6_30.plate)=0.17 v(xtrim.xbit6_31.plate)=0.17
++ v(xtrim.xbit6_32.plate)=0.17 v(xtrim.xbit6_33.plate)=0.17 v(xtrim.xbit6_34.plate)=0.17 v(xtrim.xbit6_35.plate)=0.17
++ v(xtrim.xbit6_36.plate)=0.17 v(xtrim.xbit6_37.plate)=0.17 v(xtrim.xbit6_38.plate)=0.17 v(xtrim.xbit6_39.plate)=0.17
++ v(xtrim.xbit6_40.plate)=0.17 v(xtrim.xbit6_41.plate)=0.17 v(xtrim.xbit6_42.plate)=0.17 v(xtrim.xbit6_43.plate)=0.17
++ v(xtrim.xbit6_44.plate)=0.17 v(xtrim.xbit6_45.plate)=0.17 v(xtrim.xbit6_46.plate)=0.17 v(xtrim.xbit6_47.plate)=0.17
++ v(xtrim.xbit6_48.plate)=0.17 v(xtrim.xbit6_49.plate)=0.17 v(xtrim.xbit6_50.plate)=0.17 v(xtrim.xbit6_51.plate)=0.17
++ v(xtrim.xbit6_52.plate)=0.17 v(xtrim.xbit6_53.plate)=0.17 v(xtrim.xbit6_54.plate)=0.17 v(xtrim.xbit6_55.plate)=0.17
++ v(xtrim.xbit6_56.plate)=0.17 v(xtrim.xbit6_57.plate)=0.17 v(xtrim.xbit6_58.plate)=0.17 v(xtrim.xbit6_59.plate)=0.17
++ v(xtrim.xbit6_60.plate)=0.17 v(xtrim.xbit6_61.plate)=0.17 v(xtrim.xbit6_62.plate)=0.17 v(xtrim.xbit6_63.plate)=0.17
++ v(xnext.xbit0_0.plate)=0.17 v(xnext.xbit1_0.plate)=0.17 v(xnext.xbit1_1.plate)=0.17 v(xnext.xbit2_0.plate)=0.17
++ v(xnext.xbit2_1.plate)=0.17 v(xnext.xbit2_2.plate)=0.17 v(xnext.xbit2_3.plate)=0.17 v(xnext.xbit3_0.plate)=0.17
++ v(xnext.xbit3_1.plate)=0.17 v(xnext.xbit3_2.plate)=0.17 v(xnext.xbit3_3.plate)=0.17 v(xnext.xbit3_4.plate)=0.17
++ v(xnext.xbit3_5.plate)=0.17 v(xnext.xbit3_6.plate)=0.17 v(xnext.xbit3_7.plate)=0.17 v(xnext.xbit4_0.plate)=0.17
++ v(xnext.xbit4_1.plate)=0.17 v(xnext.xbit4_2.plate)=0.17 v(xnext.xbit4_3.plate)=0.17 v(xnext.xbit4_4.plate)=0.17
++ v(xnext.xbit4_5.plate)=0.17 v(xnext.xbit4_6.plate)=0.17 v(xnext.xbit4_7.plate)=0.17 v(xnext.xbit4_8.plate)=0.17
++ v(xnext.xbit4_9.plate)=0.17 v(xnext.xbit4_10.plate)=0.17 v(xnext.xbit4_11.plate)=0.17 v(xnext.xbit4_12.plate)=0.17
++ v(xnext.xbit4_13.plate)=0.17 v(xnext.xbit4_14.plate)=0.17 v(xnext.xbit4_15.plate)=0.17 v(xnext.xbit5_0.plate)=0.17
++ v(xnext.xbit5_1.plate)=0.17 v(xnext.xbit5_2.plate)=0.17 v(xnext.xbit5_3.plate)=0.17 v(xnext.xbit5_4.plate)=0.17
++ v(xnext.xbit5_5.plate)=0.17 v(xnext.xbit5_6.plate)=0.17 v(xnext.xbit5_7.plate)=0.17 v(xnext.xbit5_8.plate)=0.17
++ v(xnext.xbit5_9.plate)=0.17 v(xnext.xbit5_10.plate)=0.17 v(xnext.xbit5_11.plate)=0.17 v(xnext.xbit5_12.plate)=0.17
++ v(xnext.xbit5_13.plate)=0.17 v(xnext.xbit5_14.plate)=0.17 v(xnext.xbit5_15.plate)=0.17 v(xnext.xbit5_16.plate)=0.17
++ v(xnext.xbit5_17.plate)=0.17 v(xnext.xbit5_18.plate)=0.17 v(xnext.xbit5_19.plate)=0.17 v(xnext.xbit5_20.plate)=0.17
++ v(xnext.xbit5_21.plate)=0.17 v(xnext.xbit5_22.plate)=0.17 v(xnext.xbit5_23.plate)=0.17 v(xnext.xbit5_24.plate)=0.17
++ v(xnext.xbit5_25.plate)=0.17 v(xnext.xbit5_26.plate)=0.17 v(xnext.xbit5_27.plate)=0.17 v(xnext.xbit5_28.plate)=0.17
++ v(xnext.xbit5_29.plate)=0.17 v(xnext.xbit5_30.plate)=0.17 v(xnext.xbit5_31.plate)=0.17
 
 .control
 set num_threads=1
@@ -56,7 +86,6 @@ destroy all
 setplot const
 let omega = 2*pi*55e6
 let capacitance = vector(128)
-let tau = vector(7)
 let code = 0
 while code < 128
   let remainder = code
@@ -72,25 +101,14 @@ while code < 128
   let value = real(imag(admittance)/const.omega*1e15)
   set result = "$&value"
   if const.code = 127
-    let k = 0
-    while k < 7
-      let value = real(abs(v(xtrim.plate$&k)/v(node))/const.omega*1e12)
-      set tau$&k = "$&value"
-      let k = k + 1
-    end
+    let value = real(abs(v(xtrim.xbit0_0.plate)/v(node))/const.omega*1e12)
+    set tau = "$&value"
   end
   setplot const
   let capacitance[code] = $result
   destroy all
   let code = code + 1
 end
-let tau[0] = $tau0
-let tau[1] = $tau1
-let tau[2] = $tau2
-let tau[3] = $tau3
-let tau[4] = $tau4
-let tau[5] = $tau5
-let tau[6] = $tau6
 
 let step = vector(127)
 let n = 0
@@ -117,8 +135,9 @@ let step_max = vecmax(step)
 let span = capacitance[127] - capacitance[0]
 let span_below = capacitance[64] - capacitance[0]
 let span_above = capacitance[127] - capacitance[64]
-let tau_max = vecmax(tau)
-let tau_share = tau_max/7000*100
+let tau_unit = $tau
+let tau_share = tau_unit/7000*100
+let monotonic = step_min gt 0
 echo "c0_fF = $&c0"
 echo "c1_fF = $&c1"
 echo "c2_fF = $&c2"
@@ -134,10 +153,19 @@ echo "step_63_64_fF = $&step_63_64"
 echo "step_mean_fF = $&step_mean"
 echo "step_min_fF = $&step_min"
 echo "step_max_fF = $&step_max"
+echo "monotonic = $&monotonic"
+
+* every step, from code n to n + 1
+let n = 0
+while n < 127
+  let value = step[n]
+  echo "step_fF_from_$&n = $&value"
+  let n = n + 1
+end
 echo "span_fF = $&span"
 echo "span_below_64_fF = $&span_below"
 echo "span_above_64_fF = $&span_above"
-echo "ron_tau_max_ps = $&tau_max"
+echo "ron_tau_ps = $&tau_unit"
 echo "ron_tau_pct_of_7ns = $&tau_share"
 
 * codes 63 and 64 side by side over the full swing

@@ -2,18 +2,14 @@
 .subckt dhacf electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6
 + beat ref_clk sense_clk vdd vss
 
-* oscillator pair
+* oscillator pair, ring supply joined to vdd
 xpair electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6
-+ sense sense_b ref ref_b vdd vss ro_pair
++ sense sense_b ref ref_b sense_clk ref_clk vdd vdd vss ro_pair
 
 * beat recovery
 xmix sense sense_b ref ref_b mixed vdd vss tg_mixer
 xfilter mixed filtered vdd vss rc_lowpass
 xsquare filtered beat vdd vss schmitt
-
-* clock outputs, one buffer on each ring so both see the same load
-xout_s sense sense_clk sense_clk_b vdd vss tap_buffer
-xout_r ref ref_clk ref_clk_b vdd vss tap_buffer
 
 * wire loads
 xw1 mixed vss cparasitic c=3f

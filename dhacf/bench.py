@@ -9,20 +9,26 @@ import numpy as np
 
 from dhacf import measure, spice, trim
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 ELECTRODE = 330e-15
 ELECTRODE_STEP = 4e-15
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40, 27, 125)
 
-# short ro_pair runs; the rings are kicked, so 30 ns is enough to settle
-PAIR_RUN = dict(stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12)
+# Pair runs are counted in periods of the slower ring. The first run at a
+# condition is long enough for the slowest corner, and later runs are cut to
+# PAIR_PERIODS of the frequency that it found. The rings are kicked from
+# .ic, so one and a half periods settle them.
+PAIR_FIRST = dict(stop_s=160e-9, skip_s=30e-9)
+PAIR_SETTLE = 1.5
+PAIR_PERIODS = 6.0
+PAIR_STEP = 50e-12
 
 # chain runs, one beat period to settle and eight to count
 CHAIN_SETTLE_PERIODS = 1.0
 CHAIN_COUNT_PERIODS = 8.6
 CHAIN_MAX_STEP = 100e-12
-CHAIN_TIMEOUT = 3600
+CHAIN_DECK = ROOT / "benches" / "chain.sp"
 
 # square ripple, peak to peak, at the bench supply
 RIPPLE_VOLTS = 0.05
@@ -72,10 +78,15 @@ class Condition:
     def pair(self, header=None):
         header = header or self.header
         folder = self.folder / Path(header).stem
+        lengths = {}
 
         def measure_at(code, electrode_f):
-            return trim.measure_pair(code, electrode_f, folder, header, self.netlist,
-                                     **PAIR_RUN)
+            result = trim.measure_pair(code, electrode_f, folder, header, self.netlist,
+                                       max_step_s=PAIR_STEP, **(lengths or PAIR_FIRST))
+            if not lengths:
+                period = 1 / min(result)
+                lengths.update(stop_s=PAIR_PERIODS * period, skip_s=PAIR_SETTLE * period)
+            return result
         return measure_at
 
 
@@ -106,77 +117,21 @@ def shift_pct(ratios, reference):
 
 # chain deck
 
-def chain_deck(condition, code, name, stop_s, ripple):
-    supply = "vsupply supply 0 {vdd}"
-    if ripple:
-        half = RIPPLE_VOLTS / 2
-        width = 0.5 / RIPPLE_HZ - 1e-9
-        supply = (f"vsupply supply 0 pulse({{vdd-{half}}} {{vdd+{half}}} 0 1n 1n "
-                  f"{width:.4e} {1 / RIPPLE_HZ:.4e})")
-    sense_bits = trim.bits(trim.MID_CODE)
-    ref_bits = trim.bits(code)
-    lines = [
-        f"dhacf chain at reference trim code {code}",
-        f".include {condition.header}",
-        f".include {condition.netlist}",
-        "",
-        "* bench supply",
-        supply,
-        "rsupply supply vdd 1",
-        "cbench vdd 0 100p",
-        "vground vss 0 0",
-        "",
-        "* electrode, off chip",
-        f"celectrode electrode 0 {ELECTRODE:.6e}",
-        "",
-        "* static trim pins",
-    ]
-    lines += [f"rts{k} ts{k} {'vdd' if sense_bits[k] else 'vss'} 1k" for k in range(7)]
-    lines += [f"rtr{k} tr{k} {'vdd' if ref_bits[k] else 'vss'} 1k" for k in range(7)]
-    ports = " ".join([f"ts{k}" for k in range(7)] + [f"tr{k}" for k in range(7)])
-    lines += [
-        "",
-        f"xdut electrode {ports} beat ref_clk sense_clk vdd vss dhacf",
-        "",
-        "* counter input stages and their wiring",
-    ]
-    for net in ("beat", "ref_clk", "sense_clk"):
-        lines += [
-            f"xload_n_{net} load_{net} {net} vss vss sg13_lv_nmos w=0.42u l=0.13u",
-            f"xload_p_{net} load_{net} {net} vdd vdd sg13_lv_pmos w=0.84u l=0.13u",
-            f"xwire_{net} {net} vss cparasitic c=10f",
-        ]
-    lines += [
-        "",
-        ".ic v(electrode)=0 v(xdut.xpair.load_r)=0",
-        "",
-        "* With the default tolerances the chain stops on a timestep too small at vdd,",
-        "* at a point that moves with the step limit and the run length.",
-        ".options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 trtol=1",
-        f".tran {CHAIN_MAX_STEP:.4e} {stop_s:.4e} 0 {CHAIN_MAX_STEP:.4e}",
-        "",
-        ".control",
-        "save beat ref_clk sense_clk vsupply#branch",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat v(beat) v(ref_clk) v(sense_clk) vsupply#branch",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def run_chain(condition, code, beat_hz, name, ripple=False):
     period = 1 / beat_hz
     start = CHAIN_SETTLE_PERIODS * period
     stop = start + CHAIN_COUNT_PERIODS * period
-    deck = chain_deck(condition, code, name, stop, ripple)
-    spice.run(deck, condition.folder, name, CHAIN_TIMEOUT, outputs=[f"{name}.dat"])
-    time, vectors = measure.read_wrdata(condition.folder / f"{name}.dat")
+    parameters = dict(electrode=spice.number(ELECTRODE), stop=spice.number(stop),
+                      step=spice.number(CHAIN_MAX_STEP), **trim.pin_parameters(code))
+    if ripple:
+        parameters.update(ripple=spice.number(RIPPLE_VOLTS), ripple_hz=spice.number(RIPPLE_HZ))
+    folder = condition.folder / name
+    spice.run_bench(CHAIN_DECK, folder, parameters,
+                    {"header.spice": condition.header, "netlist.spice": condition.netlist},
+                    outputs=["chain.dat"])
+    time, vectors = measure.read_wrdata(folder / "chain.dat")
     if len(vectors) != 4:
-        raise BenchError(f"{name}.dat holds {len(vectors)} vectors, 4 expected")
+        raise BenchError(f"{name}: chain.dat holds {len(vectors)} vectors, 4 expected")
     beat, ref_clk, sense_clk, current = vectors.values()
     return chain_figures(time, beat, ref_clk, sense_clk, current, condition.vdd, start, stop)
 

@@ -15,6 +15,9 @@ FATAL = [
     re.compile(r"on non-existent node", re.IGNORECASE),
 ]
 
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+PARAM_LINE = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+
 
 def error_lines(log_text):
     found = []
@@ -26,7 +29,48 @@ def error_lines(log_text):
     return found
 
 
-def run(deck_text, folder, name, timeout_s, outputs=()):
+def fill(template, parameters=None, includes=None):
+    # A bench deck under benches/ is filled with parameter values and the paths of
+    # its includes. Every parameter must already have exactly one default in the
+    # deck, so a misspelt name fails instead of being ignored.
+    template = Path(template)
+    if not template.is_file():
+        raise SimulationError(f"{template}: no such deck")
+    text = template.read_text()
+    if not text.strip() or text.lstrip().startswith((".", "*")):
+        raise SimulationError(f"{template}: a deck starts with its title line")
+    includes = {name: Path(path) for name, path in (includes or {}).items()}
+
+    def include(found):
+        name = found.group(2)
+        if name in includes:
+            path = includes.pop(name)
+        elif "$" in name or Path(name).is_absolute():
+            return found.group(0)
+        else:
+            path = template.parent / name
+        if not path.is_file():
+            raise SimulationError(f"{template}: include {name} names {path}, which does not exist")
+        return f"{found.group(1)}{path.resolve()}"
+
+    text = INCLUDE.sub(include, text)
+    if includes:
+        raise SimulationError(f"{template}: no .include of {', '.join(sorted(includes))}")
+
+    lines = text.splitlines()
+    for name, value in (parameters or {}).items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|[^\s{{}}']+)",
+                             re.IGNORECASE)
+        hits = [i for i, line in enumerate(lines)
+                if PARAM_LINE.match(line) and pattern.search(line)]
+        if len(hits) != 1:
+            raise SimulationError(
+                f"{template}: parameter {name} has {len(hits)} defaults, exactly one expected")
+        lines[hits[0]] = pattern.sub(f"{name}={value}", lines[hits[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name, outputs=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -41,11 +85,7 @@ def run(deck_text, folder, name, timeout_s, outputs=()):
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-            text=True, errors="replace", timeout=timeout_s)
-    except subprocess.TimeoutExpired as timeout:
-        text = _text(timeout.stdout) + _text(timeout.stderr)
-        log.write_text(text + f"\nngspice stopped after the {timeout_s} s guard\n")
-        raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s, see {log}") from None
+            text=True, errors="replace")
     except FileNotFoundError:
         raise SimulationError("ngspice is not on the PATH") from None
 
@@ -62,9 +102,12 @@ def run(deck_text, folder, name, timeout_s, outputs=()):
     return text
 
 
-def _text(data):
-    if data is None:
-        return ""
-    if isinstance(data, bytes):
-        return data.decode(errors="replace")
-    return data
+def run_bench(template, folder, parameters, includes, outputs=()):
+    # one folder a run, so parallel runs of one deck never share their outputs
+    template = Path(template)
+    deck = fill(template, parameters, includes)
+    return run(deck, folder, template.stem, outputs)
+
+
+def number(value):
+    return f"{value:.6g}"

@@ -164,78 +164,34 @@ def _environment_path(value, variable):
     return path
 
 
-def pair_deck(code_ref, electrode_f, header, netlist, name, stop_s, max_step_s,
-              kick_nodes):
-    lines = [
-        f"ro_pair frequencies at reference trim code {code_ref}",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* bench supply",
-        "vsupply supply 0 {vdd}",
-        "rsupply supply vdd 1",
-        "cbench vdd 0 100p $ bench decoupling, no on-chip decoupling assumed",
-        "vground vss 0 0",
-        "",
-        "* electrode, off chip",
-        f"celectrode electrode 0 {electrode_f:.6e}",
-        "",
-        "* static trim pins",
-    ]
-    sense_code = bits(MID_CODE)
-    ref_code = bits(code_ref)
-    for k in range(7):
-        lines.append(f"rts{k} ts{k} {'vdd' if sense_code[k] else 'vss'} 1k")
-    for k in range(7):
-        lines.append(f"rtr{k} tr{k} {'vdd' if ref_code[k] else 'vss'} 1k")
-    ports = " ".join([f"ts{k}" for k in range(7)] + [f"tr{k}" for k in range(7)])
-    lines += [
-        "",
-        "* tap loads",
-        "csense sense vss 5f $ mixer gate stand-in",
-        "csense_b sense_b vss 5f $ mixer gate stand-in",
-        "cref ref vss 5f $ mixer gate stand-in",
-        "cref_b ref_b vss 5f $ mixer gate stand-in",
-        "",
-        f"xpair electrode {ports} sense sense_b ref ref_b vdd vss ro_pair",
-        "",
-        "* kick both rings off the metastable point",
-        ".ic " + " ".join(f"v({node})=0" for node in kick_nodes),
-        "",
-        ".options method=gear reltol=1e-4",
-        f".tran {max_step_s:.4e} {stop_s:.4e} 0 {max_step_s:.4e}",
-        "",
-        ".control",
-        "save ref sense",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat v(ref) v(sense)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+PAIR_DECK = Path(__file__).resolve().parent.parent / "benches" / "pair.sp"
+
+
+def pin_parameters(code_ref, code_sense=MID_CODE):
+    parameters = {f"ts{k}": bit for k, bit in enumerate(bits(code_sense))}
+    parameters.update({f"tr{k}": bit for k, bit in enumerate(bits(code_ref))})
+    return parameters
 
 
 def measure_pair(code_ref, electrode_f, folder, header=None, netlist=None, vdd=None,
-                 stop_s=300e-9, skip_s=100e-9, max_step_s=10e-12, timeout_s=900,
-                 kick_nodes=("electrode", "xpair.load_r")):
+                 stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12):
     header = _environment_path(header, "SIGNOFF_HEADER")
     netlist = _environment_path(netlist, "SIGNOFF_NETLIST")
     if vdd is None:
         vdd = supply_voltage(header)
     name = f"pair_code{code_ref}_electrode{electrode_f * 1e15:.3f}ff".replace(".", "p")
+    run_folder = Path(folder) / name
 
-    deck = pair_deck(code_ref, electrode_f, header, netlist, name, stop_s, max_step_s,
-                     kick_nodes)
-    spice.run(deck, folder, name, timeout_s, outputs=[f"{name}.dat"])
+    parameters = dict(electrode=spice.number(electrode_f), stop=spice.number(stop_s),
+                      step=spice.number(max_step_s), **pin_parameters(code_ref))
+    spice.run_bench(PAIR_DECK, run_folder, parameters,
+                    {"header.spice": header, "netlist.spice": netlist}, outputs=["pair.dat"])
 
-    time, vectors = measurement.read_wrdata(Path(folder) / f"{name}.dat",
-                                            names=["v(ref)", "v(sense)"])
+    time, vectors = measurement.read_wrdata(run_folder / "pair.dat",
+                                            names=["v(ref_clk)", "v(sense_clk)"])
     band = 0.1 * vdd
     frequencies = []
-    for vector in ("v(ref)", "v(sense)"):
+    for vector in ("v(ref_clk)", "v(sense_clk)"):
         rises = measurement.crossings(time, vectors[vector], vdd / 2, "rise", band)
         try:
             frequencies.append(measurement.frequency(rises, skip_s))

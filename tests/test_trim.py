@@ -1,12 +1,11 @@
 import os
-import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from dhacf import trim
+from dhacf import spice, trim
 from dhacf.trim import TrimError
 
 CASES = Path(__file__).parent / "cases"
@@ -140,43 +139,36 @@ def test_procedure_on_synthetic_pair():
     assert len(calls) == 7
 
 
-# deck for ro_pair
+# pair deck
 
-def deck_for(code):
-    return trim.pair_deck(code, 330e-15, Path("/header.spice"), Path("/netlist.spice"),
-                          "pair", 300e-9, 10e-12, ("electrode", "xpair.load_r"))
-
-
-def pin(deck, name):
-    found = re.search(rf"^r{name} {name} (\S+) 1k$", deck, re.MULTILINE)
-    return found.group(1)
+def filled(code):
+    return spice.fill(trim.PAIR_DECK, dict(electrode="3.3e-13", **trim.pin_parameters(code)),
+                      {"header.spice": CASES / "header_typical.spice",
+                       "netlist.spice": CASES / "dhacf_standin.spice"})
 
 
-def test_deck_trim_pins():
-    deck = deck_for(37)
-    assert [pin(deck, f"tr{k}") for k in range(7)] == \
-        ["vdd", "vss", "vdd", "vss", "vss", "vdd", "vss"]
-    assert [pin(deck, f"ts{k}") for k in range(7)] == ["vss"] * 6 + ["vdd"]
+def test_pin_parameters():
+    pins = trim.pin_parameters(37)
+    assert [pins[f"tr{k}"] for k in range(7)] == [1, 0, 1, 0, 0, 1, 0]
+    assert [pins[f"ts{k}"] for k in range(7)] == [0] * 6 + [1]
+    assert [trim.pin_parameters(5, 96)[f"ts{k}"] for k in range(7)] == [0] * 5 + [1, 1]
 
 
-def test_deck_instance_and_setup():
-    deck = deck_for(64)
-    assert ("xpair electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6 "
-            "sense sense_b ref ref_b vdd vss ro_pair") in deck
-    assert deck.splitlines()[0].strip() and not deck.startswith(("*", "."))
-    assert ".include /header.spice" in deck
-    assert ".include /netlist.spice" in deck
-    assert "celectrode electrode 0 3.300000e-13" in deck
-    assert "wrdata pair.dat v(ref) v(sense)" in deck
-    assert ".ic v(electrode)=0 v(xpair.load_r)=0" in deck
-    assert ".tran 1.0000e-11 3.0000e-07 0 1.0000e-11" in deck
+def test_pair_deck_filled():
+    deck = filled(37)
+    assert ".param tr0=1 tr1=0 tr2=1 tr3=0 tr4=0 tr5=1 tr6=0" in deck
+    assert ".param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1" in deck
+    assert ".param electrode=3.3e-13 stop=160n step=50p" in deck
+    assert f".include {(CASES / 'header_typical.spice').resolve()}" in deck
+    assert f".include {(trim.PAIR_DECK.parent / 'macro.spice').resolve()}" in deck
+    assert ".ic v(electrode)=0 v(xdut.xpair.load_r)=0" in deck
 
 
-def test_deck_refuses_bad_code():
+def test_pair_deck_refuses_bad_code():
     with pytest.raises(TrimError, match="outside"):
-        deck_for(128)
+        filled(128)
     with pytest.raises(TrimError, match="outside"):
-        deck_for(-1)
+        filled(-1)
 
 
 def test_measure_pair_needs_header_and_netlist(tmp_path, monkeypatch):
@@ -204,15 +196,22 @@ def test_supply_voltage_from_header(tmp_path, monkeypatch):
 
 
 def test_measure_pair_on_stand_in(tmp_path):
-    # two identical rings, the reference loaded by about 300 fF of cap_cmim
+    # two identical rings, the reference loaded by about 300 fF of cap_cmim and
+    # 150 fF more at codes of 64 and above
     assert shutil.which("ngspice"), "ngspice is needed"
     assert os.environ.get("SPICE_USERINIT_DIR"), "SPICE_USERINIT_DIR must hold the kit's osdi loads"
     header = CASES / "header_typical.spice"
-    netlist = CASES / "ro_pair_standin.spice"
+    netlist = CASES / "dhacf_standin.spice"
     options = dict(header=header, netlist=netlist, stop_s=120e-9, skip_s=40e-9)
-    light = trim.measure_pair(64, 200e-15, tmp_path, **options)
-    heavy = trim.measure_pair(64, 400e-15, tmp_path, **options)
+    light = trim.measure_pair(0, 200e-15, tmp_path, **options)
+    heavy = trim.measure_pair(0, 400e-15, tmp_path, **options)
     assert light[1] > light[0] * 1.1
     assert heavy[1] < heavy[0] / 1.1
     assert heavy[0] == pytest.approx(light[0], rel=2e-3)
     assert 20e6 < heavy[1] < heavy[0] < 200e6
+
+    # the trim pin reaches the reference ring, not the sensing ring
+    trimmed = trim.measure_pair(64, 400e-15, tmp_path, **options)
+    assert trimmed[0] < heavy[0] / 1.1
+    assert trimmed[1] == pytest.approx(heavy[1], rel=2e-3)
+    assert (tmp_path / "pair_code64_electrode400p000ff" / "pair.dat").is_file()
