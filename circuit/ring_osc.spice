@@ -4,23 +4,27 @@
 * stage 1, schmitt inverter
 * the loaded node swings between the two trip points, so its charge time sets the period.
 * the feedback gates hang on stage 3, so stages 2 and 3 add their gain to the snap.
-* the feedback pair is long because at 0.13 um its mismatch moved the trip points
-* differently at each supply, which trim cannot follow.
-xn1 n1 load vss vss sg13_lv_nmos w=1.5u l=0.5u    $ long channel, lower vt mismatch on the trip points
-xn2 tap load n1 vss sg13_lv_nmos w=1.5u l=0.5u
-xn3 vdd s3 n1 vss sg13_lv_nmos w=3u l=1u          $ trip points near 0.65 and 0.25 vdd at typical
-xp1 p1 load vdd vdd sg13_lv_pmos w=3u l=0.5u      $ 2x nmos, centres the window
-xp2 tap load p1 vdd sg13_lv_pmos w=3u l=0.5u
-xp3 vss s3 p1 vdd sg13_lv_pmos w=9u l=0.5u
+* the input sits between the trip points all the time, so xn3 and xn1 (or xp3 and xp1)
+* conduct for a whole half period. both pairs are weak and long, and their gate area
+* is kept for trip-point matching, because that mismatch moves with supply and trim
+* cannot follow it.
+xn1 n1 load vss vss sg13_lv_nmos w=0.75u l=1u     $ weak, limits the crowbar current
+xn2 tap load n1 vss sg13_lv_nmos w=2.9u l=0.26u   $ short and wide, snaps tap; gate area of xn1
+xn3 vdd s3 n1 vss sg13_lv_nmos w=1.5u l=2u        $ trip points near 0.64 and 0.27 vdd at typical
+xp1 p1 load vdd vdd sg13_lv_pmos w=1.5u l=1u      $ 2x nmos, centres the window
+xp2 tap load p1 vdd sg13_lv_pmos w=5.8u l=0.26u
+xp3 vss s3 p1 vdd sg13_lv_pmos w=4.5u l=1u
 
 * stage 2
 xn4 s2 tap vss vss sg13_lv_nmos w=3u l=0.26u      $ its threshold offset reaches the trip points through stage 1's gain
 xp4 s2 tap vdd vdd sg13_lv_pmos w=6u l=0.26u
 
 * stage 3 and its series resistor
+* rppd rather than rhigh, for its flat temperature coefficient and 10% process spread,
+* so the slow, cold ring keeps its frequency and with it the sensitivity.
 xn5 s3 s2 vss vss sg13_lv_nmos w=2u l=0.13u
 xp5 s3 s2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xr1 s3 load vss rhigh w=2u l=13u b=0          $ 6.5 squares, f_ref near 54 mhz at typical, wide bar for matching
+xr1 s3 load vss rppd w=1u l=34.6u b=0             $ 34.6 squares, f_ref near 57 mhz at typical
 
 * wire loads
 xw1 tap vss cparasitic c=2f

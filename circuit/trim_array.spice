@@ -1,10 +1,10 @@
 * trim_array: seven binary-weighted bits of unit cells, top plates on node
 
 * one unit cell
-* The switch drain is never shared, so the open-switch residue of a bit scales with its weight.
+* the switch drain is never shared, so the open-switch residue of a bit scales with its weight
 .subckt trim_unit node gate vss
-xcap node plate cap_cmim w=1.15u l=1.15u     $ smallest legal plate, 2.3 ff with its top metal
-xswitch plate gate vss vss sg13_lv_nmos w=1u l=0.13u   $ on-resistance time constant a few ps
+xcap node plate cap_cmim w=1.15u l=1.15u       $ smallest legal plate, 2.3 ff with its top metal
+xswitch plate gate vss vss sg13_lv_nmos w=1.5u l=0.13u $ drain junction sets the open residue, step 1.23 ff at typical
 
 * wire loads, top and bottom plate
 xtop node vss cparasitic c=0.24f

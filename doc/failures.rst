@@ -104,10 +104,12 @@ A switch per unit capacitor (127 devices an array) made each pair run about
 three times slower, so each bit got one switch of 2^k fingers. The shared
 drains of the fingers left less junction on the open bottom plate, and the
 step grew from 1.39 fF at the least bit to 2.05 fF at the major carry
-(AC run of benches/trim_step.sp, typical). The switches now carry the junction
-area and perimeter of 2^k unshared drains, which brings the major carry to
-1.86 fF and the mean step to 1.46 fF. The step still exceeds the budget's
-1.6 fF at the major carries.
+(AC run of benches/trim_step.sp, typical). Giving the merged switches the
+junction area of 2^k unshared drains brought the major carry to 1.86 fF, still
+above the budget's 1.6 fF. The array is now built of unit cells, each with its
+own switch, and ``make trim_step`` gives one step at every code, 1.230 to
+1.241 fF at typical. A pair run with a switch per unit took 18.5 s for 160 ns
+at typical on one core, against 3.9 s with merged switches.
 
 Trim unit generator
 -------------------
@@ -118,3 +120,75 @@ With its default contact inset, Magic's cap_cmim generator writes no Vmim on a
 centred Vmim. Magic also exits with 0 after a script error, so the probe target
 removes its build folder first and a failed probe stops at DRC on the missing
 GDS.
+
+Sensitivity at the slow, cold corner
+------------------------------------
+
+With rhigh in stage 3 the ring ran at 33.6 MHz at slow and -40 C against
+47.5 MHz at slow and 125 C, because rhigh rises by about 2300 ppm/K as it cools
+and moves by 25% between its process corners. Sensitivity follows the
+frequency at a given loaded-stage share, so it was 42.0 kHz/fF there against
+the margin target of 46. The resistor was changed to rppd of the same
+resistance (1 x 34.6 um), whose temperature coefficient is 170 ppm/K and whose
+spread is 10%. On its own this raised the worst sensitivity to 50.5 kHz/fF,
+now at slow and 125 C, cut the fastest f_ref from 88 to 70 MHz and the
+temperature shift of the ratio from 7.8 to 13.2% to 4.0 to 8.0% (signoff sim of
+the sense, supply and temp benches at the five corners, on a scratch copy with
+the pair deck of the time). The low-pass stays rhigh, so its corner no longer
+follows the ring. The chain, which runs at every corner and at ff, 1.08 V,
+125 C with bcs passives, covers the window (Design review, DR4 and R-cases).
+
+Stage-1 crowbar current
+-----------------------
+
+The chain drew 0.237 mW at typical against a target of 0.2 mW. One ring with
+its tap buffer drew 93.7 uA, of which 56.5 uA flowed in the stage-1 branches,
+because the loaded node sits between the trip points all the time and one of
+the two stacks conducts through a whole half period. The attempts were quick
+pair and single-ring runs of the schematic in scratch decks at tt, slow and
+fast, and ``signoff sim`` of the sense and supply benches where marked. The
+strength of the input devices (xn1, xp1) and feedback devices (xn3, xp3) was
+scaled together with their ratio kept.
+
+=================================================  =========  ========  ===========  ===========
+change                                             ring, uA   f_ref tt  S slow 125C  supply fast
+=================================================  =========  ========  ===========  ===========
+rppd start point                                   93.7       55.80     50.5         2.66%
+strength / 2 by doubling L                         70.0       52.94                  1.69% (tt)
+strength / 2 by halving W                          65.3       55.32                  2.49%
+strength / 4 at the same area, R 31.8 um           55.8       55.48     46.1         1.92%
+strength / 8, R 30 um                              49.4       53.39                  1.37%
+as / 4, stage-1 switches at half W                 67.1       50.37                  1.79% (tt)
+as / 4, stage 2 halved                             52.1       61.20     51.6         2.61%
+as / 4, feedback L doubled                         58.9       53.34     42.2         3.34%
+as / 4, stage 2 at 1.5 times                       60.8       51.45     42.6         1.10%
+as / 4, switches 2.9/0.26 and 5.8/0.26, R 34.6 um  53.1       57.37     49.5         1.91%
+=================================================  =========  ========  ===========  ===========
+
+A weaker stage 1 lowers the supply shift and the power but lengthens the part
+of the period that does not follow the load, which costs sensitivity. Short,
+wide stacked switches (xn2, xp2) at the same gate area win the snap back. The
+last row is the design as built, and the chain at typical then drew 0.142 mW.
+
+Pair runs at ss and -40 C
+-------------------------
+
+Once the pair runs simulated the whole macro, each run at ss and -40 C took 300
+to 400 s against 12 to 25 s elsewhere. ngspice found a near-singular pivot at
+an internal node of a low-pass rhigh, and the matrix fill-in then grew from
+about 850 to 68,000 entries, so the factor took nearly all of the run. The
+same happened with every trim switch closed, so the open plates were not the
+cause. ``rshunt=1e12`` in the pair and start decks, as the chain deck already
+had, brought a 160 ns run back to 17 s, with frequencies within 10 ppm.
+
+Trim step at the slow corner
+----------------------------
+
+With a 1 um switch per unit, the step between adjacent codes was 1.66 fF of
+electrode at slow (signoff sim of the trim bench, nominal), above the budget's
+1.6 fF, so half a step was already the residual target of 0.85 fF. The switch
+was widened to 1.5 um, whose larger drain junction leaves more of an open
+unit's capacitance in series with its plate. The step at typical fell from
+1.391 to 1.230 fF (``make trim_step``), and over ten mismatch samples at slow
+the step was 1.45 to 1.53 fF and the residual at most 0.69 fF. The sensing
+node gained about 10 fF at mid-code.
