@@ -115,7 +115,7 @@ def shift_pct(ratios, reference):
     return 100 * (max(ratios) - min(ratios)) / reference
 
 
-# chain deck
+# chain runs
 
 def run_chain(condition, code, beat_hz, name, ripple=False):
     period = 1 / beat_hz

@@ -1,13 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review added three
-cases later. Both worked by reading and ran no simulation. The tables below
+The plan was reviewed before design work. Three cases were raised after the
+first circuit landed, a second review of the revised plan added DR9 to DR13,
+and the changes made before the core is drawn were reviewed once more (R1 to
+R4). The first two reviews worked by reading and ran no simulation. The last
+one read the netlists and ran ten short probes of its own. The tables below
 give each finding in short, the fix as built, the test or run that covers it,
-and what has been run for it so far. Figures are from the schematic with
-estimated wire loads. A run named "sim" is one ``signoff sim`` of one bench at
-one corner, and "CI" is ``signoff run`` of the whole configuration as the
-README's test command calls it.
+and what has been run for it so far.
+
+Figures are from the schematic with estimated wire loads, none from an
+extracted layout or the model. "CI" is ``signoff run`` of the whole
+configuration as the README's test command calls it, here the run of
+``.ci/run`` on a clean clone at the commit that built the circuits described
+(1754 s). "sim" is ``signoff sim`` of one bench, and "crossings" is
+``make crossings`` (start, sense, supply and chain at ff, 1.08 V, 125 C with
+bcs passives, outside CI).
 
 Findings on the plan
 --------------------
@@ -28,26 +36,25 @@ The source is the Design review of the dhacf plan, table of findings.
        sensing node and caps the loaded-stage share a near 0.3 to 0.5.
      - Stage 3 is 2/4 um at 0.13 um. Stage 1 is a Schmitt inverter, so the
        loaded node swings between set trip points, and stage 3 charges it
-       through 6.5 squares of rhigh.
+       through 34.6 squares of rppd.
      - the sensitivity row, whose 125 C point at the slow corner is this
        condition; the sense bench prints the slope of period against load
-     - sim sense at slow, 125 C: S = 53.4 kHz/fF at f_s = 45.6 MHz, period
-       slope 25.8 ps/fF. With the sensing node estimated at 615 fF (330 fF
-       electrode, about 250 fF of array at mid-code from the AC run of
-       ``make trim_step`` scaled to wcs, 5 fF of wiring, about 30 fF of
-       stage-1 gate), a = 25.8 ps/fF x 615 fF / 21.9 ns, about 0.72, short
-       of the plan's 0.8. At -40 C the same estimate gives 0.80, and S is
-       42.0 kHz/fF, the lowest of all corners.
+     - CI sense at slow, 125 C: S = 47.2 kHz/fF at f_s = 42.4 MHz, period
+       slope 26.3 ps/fF, the lowest of all conditions. With the sensing node
+       estimated at 630 fF (330 fF electrode, 266 fF of array at mid-code
+       from ``make trim_step`` at wcs, 5 fF of wiring, about 30 fF of
+       stage-1 gate), a is about 0.70. At -40 C the same estimate gives
+       0.77 and S is 49.8 kHz/fF.
    * - DR2
      - Supply ratio at the slow corner, from gate capacitance of stages 1
        and 2 that grows with supply.
-     - The period is set by the rhigh charge between the trip points. The
-       feedback pair and stage 2 are long devices. Stage 1 uses 0.5 and
-       1 um channels and stage 2 0.26 um, where the plan asked for one
-       channel length.
+     - The period is set by the rppd charge between the trip points. The
+       feedback pair and the stage-1 input devices are long, the stacked
+       stage-1 switches and stage 2 are 0.26 um.
      - the supply_ratio row at every corner
-     - sim supply at every corner: 1.63% at tt, 1.15% at slow, 2.58% at
-       fast, 1.54% at xff and 2.61% at xss (limit 3%).
+     - CI supply: 1.36% at tt, 1.61% at slow, 1.51% at fast, 1.64% at xff
+       and 1.29% at xss. Crossings: 2.34% at ff, 1.08 V, 125 C (limit 3%,
+       target 2.4%).
    * - DR3
      - The 1 ms gate at the fastest reference overflows a 16-bit
        gate_cycles.
@@ -56,29 +63,35 @@ The source is the Design review of the dhacf plan, table of findings.
      - a logic-bench case at 140 MHz; a trim-procedure test with a value
        that is too large
      - The trim-procedure test runs in the unit tests. The logic is not
-       built, so the logic-bench case has not been run.
+       built, so the logic-bench case has not been run. The fastest f_ref
+       is now 70.1 MHz (CI sense at fast, -40 C).
    * - DR4
      - Chain function at the crossings of transistor and passive corners.
      - Exclusive-NOR mixer of two transmission gates, three rhigh and
-       cap_cmim sections, hysteresis 0.23 to 0.28 VDD.
-     - the chain bench at both crossings
-     - sim chain at xff and xss: two output edges per beat period, beat
-       error 0.021% and 0.030%.
+       cap_cmim sections, hysteresis 0.23 to 0.28 VDD. The ring now
+       charges through rppd, so the filter's corner no longer follows
+       f_ref.
+     - the chain bench at both crossings and at ff, 1.08 V, 125 C
+     - CI chain: two output edges per beat period at every corner, beat
+       error 0.004% at xff (f_ref 57.2 MHz) and 0.018% at xss (53.2 MHz).
+       Crossings: 0.011% at 61.3 MHz. These lie well inside the block runs
+       of the Beat recovery document, which held at 36 MHz with the
+       fastest filter and at 140 MHz with the slowest.
    * - DR5
      - Trim range at the fast corner.
      - Seven bits, c_ref sized for a ratio of 0.04 near code 64 at typical.
      - the trim_residual row at slow and fast over 10 samples, printing the
        chosen code
-     - sim trim, 10 samples each: codes 37 to 64 at slow and 76 to 103 at
+     - CI trim, 10 samples each: codes 30 to 52 at slow and 76 to 98 at
        fast, all within 8 to 119.
    * - DR6
      - Residual after trim at the slow corner.
-     - Unit switches carry the junction of an unshared drain, so an open
-       unit leaves about 1.4 fF.
+     - Unit cells with their own 1.5 um switch. The drain junction keeps
+       the step near 1.5 fF of electrode at wcs.
      - the trim_residual row, printing the step beside each residual
-     - sim trim, 10 samples each: steps of 1.65 to 1.82 fF at slow and
-       1.34 to 1.56 fF at fast beside residuals of at most 0.68 and
-       0.57 fF (limit 1 fF). The step exceeds the budget's 1.6 fF at slow.
+     - CI trim, 10 samples each: steps of 1.45 to 1.53 fF at slow and 1.13
+       to 1.20 fF at fast, residuals of at most 0.69 and 0.55 fF (limit
+       1 fF, target 0.85 fF).
    * - DR7
      - The trim unit as drawn by the generator's defaults.
      - The 1.15 x 1.15 um unit from the kit's generator with ``wmin`` and
@@ -91,13 +104,13 @@ The source is the Design review of the dhacf plan, table of findings.
      - f_ref and f_s at typical stay 3% or more away from 50, 60 and
        70 MHz.
      - the ripple row; a make target that steps the trim code at typical
-     - sim chain at tt: f_ref 54.35 MHz and f_s 52.19 MHz, 8.7% and 4.4%
-       above 50 MHz and 9.4% and 13.0% below 60 MHz. sim ripple at tt:
-       0.66% beat shift (limit 5%). The make target that steps the trim
+     - CI chain at tt: f_ref 55.87 MHz and f_s 53.61 MHz, 6.9% and 10.7%
+       below 60 MHz and 11.7% and 7.2% above 50 MHz. CI ripple at tt:
+       0.53% beat shift (limit 5%). The make target that steps the trim
        code is not built and stands on the pending list.
 
-Cases of the second review
---------------------------
+Cases raised after the first circuit
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -110,33 +123,173 @@ Cases of the second review
    * - 1
      - Trim cancels threshold mismatch at one supply only, so real parts
        miss the supply row.
-     - The supply bench on fixed-seed mismatch samples. A run that turned
-       the mismatch of one device group off at a time showed that most of
-       the shift came from the short stage-1 feedback pair. Making it long
-       and stage 2 longer cut the worst sample at the slow corner from
-       11.0% to 4.5%.
-     - The case held. The row supply_ratio_mismatch (5 samples at slow and
-       fast) is kept in the configuration and is still open. sim supply, 5 samples:
-       at most 4.48% at slow and 4.64% at fast. The nominal row
-       supply_ratio is met at every corner (DR2).
+     - The supply bench on fixed-seed mismatch samples, with the mismatch of
+       one device group turned off at a time, and later with a one-sigma
+       threshold offset on one device at a time (see the design failures).
+     - The case holds. CI supply, 5 samples: at most 6.96% at slow and
+       4.73% at fast against 3%, while the nominal row supply_ratio is met
+       at every corner (DR2). The row supply_ratio_mismatch stays open.
    * - 2
      - The loaded-stage share of 0.8 is out of reach because the loaded node
        turns back before the rail.
      - The plain ring was simulated in the first cut, then stage 1 became
        a Schmitt inverter.
-     - The case held for the plain ring and was fixed. S meets 40 kHz/fF at every corner, lowest 42.0 kHz/fF at slow and
-       -40 C, with a estimated at 0.72 to 0.80 at the slow corner (DR1).
+     - The case held for the plain ring and was fixed. S meets 40 kHz/fF at
+       every corner, lowest 47.2 kHz/fF at slow and 125 C (DR1).
    * - 3
      - The crossing runs that decide the low-pass filter miss its two worst
        conditions.
      - The crossings ff, 1.32 V, -40 C, wcs (xff) and ss, 1.08 V, 125 C, bcs
        (xss) are corners of the configuration, so every row without its own
        corner list, the chain included, runs there.
-     - The case does not hold for this design. The ring period is set by
-       rhigh and cap_cmim like the filter corner, so f_ref follows the
-       filter. sim chain: f_ref is 43.8 MHz at xff and 70.1 MHz at xss, and the
-       chain gives two edges per beat period at both, with beat errors of
-       0.021% and 0.030%.
+     - With rppd in the ring, f_ref is 57.2 MHz at xff and 53.2 MHz at xss,
+       and the chain gives two edges per beat period at both (DR4).
+
+Findings on the revised plan
+----------------------------
+
+The source is the second table of the Design review of the dhacf plan, from
+the review of the Schmitt-first ring, the margin targets and the layout plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 20 22
+
+   * - id
+     - failing case
+     - fix as built
+     - test or run
+     - run for it so far
+   * - DR9
+     - Power at typical with the counter: about 56 flops on ref_clk draw
+       75 to 110 uW, and the chain drew 0.237 mW.
+     - Stage-1 input and feedback devices at a quarter of their strength,
+       same gate area. Chain target 0.2 mW, counter budget 0.08 mW.
+     - the power row on the chain; the flow's power report at typical; a
+       goal bounding their sum
+     - CI chain at tt: 0.143 mW. The counter is not built, so its share and
+       the goal over both wait for the flow.
+   * - DR10
+     - The flat extracted ro_pair defines no tap_buffer, so the two clock
+       buffers in dhacf would stop the chain, ripple and start decks.
+     - All four tap buffers are in ro_pair, two on each ring's tap, with
+       the ports sense_clk and ref_clk.
+     - the chain, ripple and start benches; the startup fault
+     - CI: chain and start at all five corners and ripple at tt ran with the
+       buffers in ro_pair, and the planted startup fault was caught. The
+       extracted core is not drawn yet.
+   * - DR11
+     - A shared bottom-plate line per bit adds a load that does not scale
+       with the bit, and the step at the major carry grows to about 4 fF.
+     - Unit cells, each a capacitor with its own switch and unshared drain,
+       gated by its bit.
+     - ``make trim_step`` on the extracted array; the trim_residual row on
+       the extracted core
+     - ``make trim_step`` on the schematic: every step 1.230 to 1.241 fF at
+       typical, 1.383 to 1.395 fF at wcs and 1.079 to 1.090 fF at bcs,
+       monotonic, the 63 to 64 step 1.256 fF over the full swing at
+       typical. The extracted array waits for the layout.
+   * - DR12
+     - CI time with a switch device per trim unit.
+     - Run lengths counted in periods, the pair decks shunted (R1).
+     - the CI wall time in the README
+     - One pair run of 160 ns at tt took 20.9 s on one core with the whole
+       macro and a switch per unit, against 3.9 s for ro_pair alone with
+       merged switches. The chain ran at about 156 s per simulated
+       microsecond with eight runs sharing the cores. CI took 1754 s. The
+       extracted core is not measured yet.
+   * - DR13
+     - Raising S by raising f puts f_ref or f_s near 60 MHz.
+     - S was raised at a fixed typical f by holding the frequency up at
+       the cold corner (rppd), and f_ref stays below 58.2 MHz at typical.
+     - the sense bench, which prints f_ref, f_s and the period slope at
+       every condition; the ripple row; the supply row
+     - CI sense, f_ref / f_s in MHz and slope in ps/fF at -40 and 125 C:
+       tt 55.65/53.40, 22.96 and 55.41/53.20, 21.38; slow 42.73/41.04,
+       29.70 and 44.22/42.43, 26.29; fast 70.11/67.28, 18.79 and
+       67.44/64.73, 18.14; xff 57.18/54.89, 22.01 and 55.81/53.58, 21.09;
+       xss 52.23/50.16, 25.39 and 53.16/51.01, 22.82. Ripple 0.53% at tt.
+
+Review of the changes before drawing
+------------------------------------
+
+The review covered rppd in the ring, the weaker stage 1, the buffers in
+ro_pair, the unit-cell arrays and the pair runs through the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - CI time at ss and -40 C. Every pair and start run there took 320 to
+       400 s against 12 to 25 s elsewhere, so the slow corner alone would
+       have cost about four times the CI budget.
+     - high
+     - ``rshunt=1e12`` in the pair and start decks (see the design
+       failures).
+     - A 160 ns pair run at slow, -40 C took 17 s with frequencies within
+       10 ppm. CI took 1754 s in all.
+   * - R2
+     - ro_pair now holds rppd and no rhigh, and Magic writes rppd without
+       EXTBlock too. A GDS step that patches rhigh only leaves both ring
+       resistors unseen by the kit's deck.
+     - medium
+     - The layout target adds EXTBlock over every rppd and rhigh body, and
+       nSD over rhigh.
+     - DRC and LVS of ro_pair, with both rppd in the extracted netlist. Not
+       drawn yet.
+   * - R3
+     - The step at slow was 1.65 to 1.69 fF of electrode, so half a step was
+       the whole residual target of 0.85 fF, with cap mismatch at the major
+       carry still to come.
+     - medium
+     - The switch was widened from 1 to 1.5 um, which shrinks every step by
+       the same factor. The proposed half-weight bit was not needed.
+     - CI trim at slow: steps 1.45 to 1.53 fF, residual at most 0.69 fF.
+   * - R4
+     - At slow, -40 C and code 64 the rings are 0.25% apart and the
+       reference pulls the sensing ring by about 26 kHz, so the mid-code
+       beat and the trim offset read high by about 1.7%.
+     - low
+     - None. No binding row runs at mid-code. The trim_offset row at slow
+       includes this pull.
+     - the trim bench at slow, comparing f_s across codes
+   * - none
+     - Checked without a fault: the filter window at the three crossings,
+       ripple at typical, power with the counter's budget (about 0.23 mW),
+       the fastest f_ref against the 7 ns clock, sensitivity and supply
+       ratio with wire loads raised as in a drawn core (46.2 kHz/fF and
+       about 2.2% at the worst), start-up at slow and the trim range.
+     -
+     -
+     - the review's own probes, ten short runs of the schematic
+
+Fast and hot at low supply
+--------------------------
+
+ff, 1.08 V, 125 C with bcs passives is the one crossing of the specification's
+ranges that no corner of the configuration covers. ``make crossings`` ran the
+start, sense, supply and chain benches there once, on the circuits of the CI
+run above. Every row that those benches feed is met, so the case is kept as the
+make target and not as a corner of CI.
+
+==========================  ==============================  ==========
+bench                       figure                          limit
+==========================  ==============================  ==========
+start                       both rings started in 0.93 us   2 us
+sense, -40 C / 125 C        72.3 / 67.3 kHz/fF              40 kHz/fF
+supply                      ratio moves 2.34%               3%
+chain                       beat error 0.011%, two edges    1%
+                            per beat, 0.137 mW
+==========================  ==============================  ==========
+
+The reference runs at 61.3 MHz there (trim code 88). The supply figure is the
+largest of all conditions and leaves 0.06% against the margin target of 2.4%.
 
 Trim unit probe
 ---------------

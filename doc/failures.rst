@@ -12,7 +12,7 @@ only part of the supply. The node turned back as soon as stages 1 and 2 had
 responded, so a 10% larger load lengthened the period by about 4%, and the
 loaded-stage share came out far below 0.8. Stage 1 was made a six-transistor
 Schmitt inverter, so the loaded node now swings between two set trip points, and
-stage 3 drives the node through a series rhigh.
+stage 3 drives the node through a series resistor, rhigh at first and rppd now.
 
 Supply ratio of the Schmitt ring
 --------------------------------
@@ -83,6 +83,19 @@ of three to four. A ring whose trip points and charging current do not move
 with supply, from a local regulated rail or a reference, would be needed. The
 row supply_ratio_mismatch stays open.
 
+The ring was changed afterwards (rppd, a weaker stage 1, unit-cell arrays), so
+the fixed-seed samples now draw over a different set of devices. A one-sigma
+threshold offset placed on one sensing-ring device at a time, at the slow
+corner on a scratch copy, moved the shift by about 1.0% for xn1, 1.1% for xn2,
+0.9% for xp2, 0.8% for xp1 and 0.6% for xn3, about 3% at one sigma over both
+rings. Two more attempts on that copy doubled the gate area of the stage-1
+input devices, with and without the stacked switches, and cost 5 to 10% of
+sensitivity at slow and 125 C. Halving the feedback devices raised the worst
+of five samples from 4.56% to 5.11%. In CI the supply bench now gives 1.77 to
+6.96% at slow and 2.39 to 4.73% at fast over five samples. The fix stays a
+ring supply that does not move with vdd, which the port vdd_ring leaves room
+for.
+
 Chain runs stopped on a timestep too small
 ------------------------------------------
 
@@ -136,7 +149,7 @@ temperature shift of the ratio from 7.8 to 13.2% to 4.0 to 8.0% (signoff sim of
 the sense, supply and temp benches at the five corners, on a scratch copy with
 the pair deck of the time). The low-pass stays rhigh, so its corner no longer
 follows the ring. The chain, which runs at every corner and at ff, 1.08 V,
-125 C with bcs passives, covers the window (Design review, DR4 and R-cases).
+125 C with bcs passives, covers the window (Design review, DR4).
 
 Stage-1 crowbar current
 -----------------------

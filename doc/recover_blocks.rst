@@ -139,11 +139,14 @@ longer leaves only 0.007 VDD at xff. Threshold mismatch of the trigger was not
 simulated.
 
 The reference frequencies of the block runs above were taken from the plan,
-which expected a transistor-limited ring. The built ring's period is set by
-rhigh and cap_cmim like the filter's corner, so in the whole chain the
-reference runs at 43.8 MHz at xff and 70.1 MHz at xss, where the filter's time
-constant is longest and shortest, and the product of the two moves far less
-than the block runs assumed. The chain bench (``signoff sim``, schematic)
-gives two edges per beat period at tt, slow, fast, xff and xss. The block runs were made before the trigger's
-internal nodes got their wire loads (see the design failures), and they were
-not repeated.
+which expected a transistor-limited ring. The ring as built charges its loaded
+node through rppd, whose spread and temperature coefficient are far smaller
+than rhigh's, so the filter's corner does not follow the ring. In the whole
+chain the reference runs at 57.2 MHz at xff and 53.2 MHz at xss, where the
+filter's time constant is longest and shortest, and at 61.3 MHz at ff, 1.08 V,
+125 C with bcs passives. All three lie inside the span of the block runs
+above, which held down to 36 MHz with the fastest filter and up to 140 MHz
+with the slowest. The chain bench gives two edges per beat period at tt, slow,
+fast, xff and xss in CI and at ff, 1.08 V, 125 C in ``make crossings``. The
+block runs were made before the trigger's internal nodes got their wire loads
+(see the design failures), and they were not repeated.
