@@ -157,31 +157,34 @@ Stage-1 crowbar current
 The chain drew 0.237 mW at typical against a target of 0.2 mW. One ring with
 its tap buffer drew 93.7 uA, of which 56.5 uA flowed in the stage-1 branches,
 because the loaded node sits between the trip points all the time and one of
-the two stacks conducts through a whole half period. The attempts were quick
-pair and single-ring runs of the schematic in scratch decks at tt, slow and
-fast, and ``signoff sim`` of the sense and supply benches where marked. The
-strength of the input devices (xn1, xp1) and feedback devices (xn3, xp3) was
-scaled together with their ratio kept.
+the two stacks conducts through a whole half period. The attempts ran on a
+scratch copy that still had the pair deck with 5 fF tap loads and the merged
+trim switches. They were quick pair and single-ring runs of the schematic in
+scratch decks at tt, slow and fast, and ``signoff sim`` of the sense and supply
+benches where marked (sim). The strength of the input devices (xn1, xp1) and
+feedback devices (xn3, xp3) was scaled together with their ratio kept.
 
-=================================================  =========  ========  ===========  ===========
-change                                             ring, uA   f_ref tt  S slow 125C  supply fast
-=================================================  =========  ========  ===========  ===========
-rppd start point                                   93.7       55.80     50.5         2.66%
-strength / 2 by doubling L                         70.0       52.94                  1.69% (tt)
-strength / 2 by halving W                          65.3       55.32                  2.49%
-strength / 4 at the same area, R 31.8 um           55.8       55.48     46.1         1.92%
-strength / 8, R 30 um                              49.4       53.39                  1.37%
-as / 4, stage-1 switches at half W                 67.1       50.37                  1.79% (tt)
-as / 4, stage 2 halved                             52.1       61.20     51.6         2.61%
-as / 4, feedback L doubled                         58.9       53.34     42.2         3.34%
-as / 4, stage 2 at 1.5 times                       60.8       51.45     42.6         1.10%
-as / 4, switches 2.9/0.26 and 5.8/0.26, R 34.6 um  53.1       57.37     49.5         1.91%
-=================================================  =========  ========  ===========  ===========
+=================================================  =========  ========  ============  ============
+change                                             ring, uA   f_ref tt  S slow 125C   supply fast
+=================================================  =========  ========  ============  ============
+rppd start point                                   93.7       55.80     50.5 (sim)    2.66% (sim)
+strength / 2 by doubling L                         70.0       52.94                   1.69% (tt)
+strength / 2 by halving W                          65.3       55.32                   2.49%
+as above, stage-1 switches at half W               67.1       50.37                   1.79% (tt)
+strength / 4 at the same area, R 31.8 um           55.8       55.48     46.1 (sim)    1.92% (sim)
+strength / 8, R 30 um                              49.4       53.39                   1.37%
+strength / 4, stage 2 halved                       52.1       61.20     51.6          2.61%
+strength / 4, feedback L doubled                   58.9       53.34     42.2          3.34%
+strength / 4, stage 2 at 1.5 times                 60.8       51.45     42.6          1.10%
+strength / 4, switches 2.9/0.26 and 5.8/0.26 um,   53.1       57.37     49.5 (sim)    1.91% (sim)
+R 34.6 um
+=================================================  =========  ========  ============  ============
 
 A weaker stage 1 lowers the supply shift and the power but lengthens the part
 of the period that does not follow the load, which costs sensitivity. Short,
 wide stacked switches (xn2, xp2) at the same gate area win the snap back. The
-last row is the design as built, and the chain at typical then drew 0.142 mW.
+last row is the design as built. The chain at typical drew 0.142 mW on the
+scratch copy and 0.143 mW in CI.
 
 Pair runs at ss and -40 C
 -------------------------
