@@ -16,9 +16,7 @@ vground vss 0 0
 * kick both rings off the metastable point
 .ic v(electrode)=0 v(xdut.xpair.load_r)=0
 
-* At ss and -40 C ngspice found a near-singular pivot inside the low-pass's rhigh, and the
-* reordered matrix then made each run twenty times slower. rshunt puts 1 Tohm on every node.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .tran {step} {stop} 0 {step}
 
 .control

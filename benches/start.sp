@@ -13,9 +13,7 @@ vground vss 0 0
 
 .include $ROOT/benches/macro.spice
 
-* At ss and -40 C ngspice found a near-singular pivot inside the low-pass's rhigh, and the
-* reordered matrix then made each run twenty times slower. rshunt puts 1 Tohm on every node.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .tran 100p 2.2u 0 100p
 
 * the post script finds when each tap swings rail to rail

@@ -230,8 +230,8 @@ ro_pair, the unit-cell arrays and the pair runs through the whole macro.
        400 s against 12 to 25 s elsewhere, so the slow corner alone would
        have cost about four times the CI budget.
      - high
-     - ``rshunt=1e12`` in the pair and start decks (see the design
-       failures).
+     - ``rshunt=1e12`` in the configuration's [spice] options, so every
+       run has it (see the design failures).
      - A 160 ns pair run at slow, -40 C took 17 s with frequencies within
        10 ppm. CI took 1754 s in all.
    * - R2
