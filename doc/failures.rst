@@ -190,12 +190,14 @@ Pair runs at ss and -40 C
 -------------------------
 
 Once the pair runs simulated the whole macro, each run at ss and -40 C took 300
-to 400 s against 12 to 25 s elsewhere. ngspice found a near-singular pivot at
+to 400 s against 12 to 25 s elsewhere, in a ``signoff sim`` of the sense,
+supply, temp and trim benches at the five corners on the schematic. ngspice found a near-singular pivot at
 an internal node of a low-pass rhigh, and the matrix fill-in then grew from
 about 850 to 68,000 entries, so the factor took nearly all of the run. The
 same happened with every trim switch closed, so the open plates were not the
-cause. ``rshunt=1e12``, as the chain deck already had, brought a 160 ns run
-back to 17 s, with frequencies within 10 ppm. It is set in the [spice] options
+cause. ``rshunt=1e12``, as the chain deck already had, brought one 160 ns
+pair deck of that run, repeated alone in ngspice, back to 17 s, with
+frequencies within 10 ppm. It is set in the [spice] options
 of signoff/dhacf.toml, so every run that signoff starts or that includes its
 header has it.
 
