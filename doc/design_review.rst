@@ -13,7 +13,8 @@ Figures are from the schematic with estimated wire loads, none from an
 extracted layout or the model. "CI" is ``signoff run`` of the whole
 configuration as the README's test command calls it, here the run of
 ``.ci/run`` on a clean clone at the commit that built the circuits described
-(1754 s). "sim" is ``signoff sim`` of one bench, and "crossings" is
+(1754 s, and 1494 s with the same figures after rshunt moved into the
+configuration's spice options). "sim" is ``signoff sim`` of one bench, and "crossings" is
 ``make crossings`` (start, sense, supply and chain at ff, 1.08 V, 125 C with
 bcs passives, outside CI).
 
@@ -196,7 +197,7 @@ the review of the Schmitt-first ring, the margin targets and the layout plan.
      - One pair run of 160 ns at tt took 20.9 s on one core with the whole
        macro and a switch per unit, against 3.9 s for ro_pair alone with
        merged switches. The chain ran at about 156 s per simulated
-       microsecond with eight runs sharing the cores. CI took 1754 s. The
+       microsecond with eight runs sharing the cores. CI took 1754 s, then 1494 s. The
        extracted core is not measured yet.
    * - DR13
      - Raising S by raising f puts f_ref or f_s near 60 MHz.
@@ -233,7 +234,7 @@ ro_pair, the unit-cell arrays and the pair runs through the whole macro.
      - ``rshunt=1e12`` in the configuration's [spice] options, so every
        run has it (see the design failures).
      - A 160 ns pair run at slow, -40 C took 17 s with frequencies within
-       10 ppm. CI took 1754 s in all.
+       10 ppm. CI took 1494 s in all.
    * - R2
      - ro_pair now holds rppd and no rhigh, and Magic writes rppd without
        EXTBlock too. A GDS step that patches rhigh only leaves both ring

@@ -111,8 +111,9 @@ runs after the first at a condition last six periods of the slower ring, about
 110 ns at typical. The chain ran at about 156 s per simulated microsecond with
 eight runs sharing the cores, and a trimmed chain run at typical (4.2 us) took
 11 minutes. The whole of CI (`.ci/run` on a clean clone with an empty HOME)
-took 1754 s, about 29 minutes, on 8 cores, nearly all of it in `signoff
-run`. The budget is 25 minutes on 8 cores, and the extracted core is not
+took 1754 s on 8 cores, and 1494 s (about 25 minutes) once rshunt moved into
+the configuration's spice options, with every figure the same. Nearly all of
+it is `signoff run`. The budget is 25 minutes on 8 cores, and the extracted core is not
 measured yet.
 
 ## Documents
