@@ -4,16 +4,18 @@ CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 SPICEINIT := build/spiceinit/.spiceinit
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 TRIM_PROBE := build/trim_unit
+LAYOUT := build/layout
+TRIM_ARRAY := build/trim_array
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup chain unit signoff pending test trim_step trim_probe crossings clean
+.PHONY: all setup layout picture chain unit signoff pending test trim_step trim_probe crossings clean
 
 all: test
 
 # python packages the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 # ngspice start-up file for runs outside signoff
 $(SPICEINIT):
@@ -21,14 +23,28 @@ $(SPICEINIT):
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
 	for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$model.osdi" >> $@; done
 
+# ro_pair from its script, with the EXTBlock marker that Magic leaves off rppd
+# Magic exits 0 after a script error, so its GDS is removed first and the marker step fails on it.
+layout: $(LAYOUT)/ro_pair.gds
+
+$(LAYOUT)/ro_pair.gds: layout/ro_pair.tcl layout/gds_markers.py
+	rm -f $@ $(LAYOUT)/ro_pair.magic.gds
+	mkdir -p $(LAYOUT)
+	LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
+	$(PYTHON) layout/gds_markers.py $(LAYOUT)/ro_pair.magic.gds $@
+
+# the drawn core for the README, committed as doc/ro_pair_layout.png
+picture: layout
+	$(PYTHON) layout/picture.py $(LAYOUT)/ro_pair.gds doc/ro_pair_layout.png
+
 # chain at typical: f_ref, f_s, beat, ratio and power
-chain: setup
+chain: setup layout
 	signoff sim signoff/dhacf.toml chain --corner tt
 
 unit: setup $(SPICEINIT)
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CHECKS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -36,12 +52,19 @@ pending:
 
 test: unit signoff pending
 
-# trim array capacitance and step against code, typical, outside CI
+# extracted trim array: capacitance and step against code, typical, outside CI
+# The array is drawn alone with its port labels by the same script.
 trim_step: $(SPICEINIT)
-	cd benches && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b trim_step.sp
+	rm -rf $(TRIM_ARRAY) $(LAYOUT)/trim_array.gds $(LAYOUT)/trim_array.magic.gds
+	mkdir -p $(LAYOUT)
+	LAYOUT_DIR=$(LAYOUT) LAYOUT_CELL=trim_array magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
+	$(PYTHON) layout/gds_markers.py $(LAYOUT)/trim_array.magic.gds $(LAYOUT)/trim_array.gds
+	signoff extract layout/trim_array.toml trim_array -j 1 --to $(TRIM_ARRAY)/extracted --out $(TRIM_ARRAY)/extract
+	$(PYTHON) -m dhacf.array_deck benches/trim_step.sp $(TRIM_ARRAY)/extracted/trim_array.spice $(TRIM_ARRAY)/trim_step.sp
+	cd $(TRIM_ARRAY) && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b trim_step.sp
 
 # start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives, outside CI
-crossings: setup
+crossings: setup layout
 	signoff sim benches/crossings.toml start sense supply chain --corner xfl --samples 0 --out build/crossings
 
 # one 1.15 um cap_cmim: layout, kit DRC, extraction, plate capacitance

@@ -1,5 +1,4 @@
 dhacf start-up from a 1 us supply ramp
-.include $ROOT/circuit/ro_pair.spice
 .include $ROOT/circuit/dhacf.spice
 .param electrode=330f
 .param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1

@@ -26,10 +26,4 @@ xn5 s3 s2 vss vss sg13_lv_nmos w=2u l=0.13u
 xp5 s3 s2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xr1 s3 load vss rppd w=1u l=34.6u b=0             $ 34.6 squares, f_ref near 57 mhz at typical
 
-* wire loads
-xw1 tap vss cparasitic c=2f
-xw2 s3 vss cparasitic c=1f
-xw3 s2 vss cparasitic c=1f
-xw4 n1 vss cparasitic c=0.5f
-xw5 p1 vss cparasitic c=0.5f
 .ends ring_osc

@@ -20,8 +20,4 @@ xtap_s tap_s sense sense_b vdd vss tap_buffer
 xclock_s tap_s sense_clk sense_clk_b vdd vss tap_buffer
 xtap_r tap_r ref ref_b vdd vss tap_buffer
 xclock_r tap_r ref_clk ref_clk_b vdd vss tap_buffer
-
-* wire loads, both loaded nodes routed alike
-xw1 electrode vss cparasitic c=5f
-xw2 load_r vss cparasitic c=5f
 .ends ro_pair

@@ -15,7 +15,4 @@ xp3 out a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn4 out_b b vss vss sg13_lv_nmos w=1u l=0.13u
 xp4 out_b b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* wire loads
-xw1 out vss cparasitic c=3f
-xw2 out_b vss cparasitic c=3f
 .ends tap_buffer

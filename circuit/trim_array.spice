@@ -3,13 +3,8 @@
 * one unit cell
 * the switch drain is never shared, so the open-switch residue of a bit scales with its weight
 .subckt trim_unit node gate vss
-xcap node plate cap_cmim w=1.15u l=1.15u       $ smallest legal plate, 2.3 ff with its top metal
-xswitch plate gate vss vss sg13_lv_nmos w=1.5u l=0.13u $ drain junction sets the open residue, step 1.23 ff at typical
-
-* wire loads, top and bottom plate
-xtop node vss cparasitic c=0.24f
-xfringe node plate cparasitic c=0.14f
-xbottom plate vss cparasitic c=0.5f           $ plate 0.3 ff extracted, route to the switch 0.2 ff estimated
+xcap node plate cap_cmim w=1.15u l=1.15u       $ smallest legal plate
+xswitch plate gate vss vss sg13_lv_nmos w=1.5u l=0.13u $ drain and plate wiring set the open residue, steps 1.00 to 1.58 ff extracted
 .ends trim_unit
 
 .subckt trim_array node b0 b1 b2 b3 b4 b5 b6 vdd vss
@@ -154,4 +149,7 @@ xbit6_60 node b6 vss trim_unit
 xbit6_61 node b6 vss trim_unit
 xbit6_62 node b6 vss trim_unit
 xbit6_63 node b6 vss trim_unit
+
+* the 128th place of the grid, always off
+xdead node vss vss trim_unit
 .ends trim_array

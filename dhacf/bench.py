@@ -24,9 +24,9 @@ PAIR_SETTLE = 1.5
 PAIR_PERIODS = 6.0
 PAIR_STEP = 50e-12
 
-# chain runs, one beat period to settle and eight to count
+# chain runs, one beat period to settle and five to count
 CHAIN_SETTLE_PERIODS = 1.0
-CHAIN_COUNT_PERIODS = 8.6
+CHAIN_COUNT_PERIODS = 5.6
 CHAIN_MAX_STEP = 100e-12
 CHAIN_DECK = ROOT / "benches" / "chain.sp"
 
@@ -51,7 +51,6 @@ class Condition:
         self.netlist = self.folder / "netlist.spice"
         self.netlist.write_text(
             f".include {cells}\n"
-            f".include {ROOT / 'circuit' / 'ro_pair.spice'}\n"
             f".include {ROOT / 'circuit' / 'dhacf.spice'}\n")
         self.vdd = trim.supply_voltage(self.header)
         self.temp = header_temperature(self.header)

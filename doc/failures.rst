@@ -212,3 +212,42 @@ unit's capacitance in series with its plate. The step at typical fell from
 1.391 to 1.230 fF (``make trim_step``), and over ten mismatch samples at slow
 the step was 1.45 to 1.53 fF and the residual at most 0.69 fF. The sensing
 node gained about 10 fF at mid-code.
+
+Fixed capacitance of the drawn trim array
+-----------------------------------------
+
+The first drawn array fenced every bottom plate with a Metal5 vss mesh, because
+bare plates at 2.7 um pitch coupled about 0.37 fF a side to their neighbours and
+the checkerboard made that coupling depend on bit 6 (steps 0.57 to 1.74 fF).
+The fence made the steps even, 0.812 to 0.958 fF, but it added about 2.2 fF
+from each bottom plate to vss, and the node's TopMetal1 sheet over the fence
+coupled 33 fF to vss. The extracted array had 282.8 fF at code 64 against
+196 fF on the schematic (``make trim_step`` on the extracted array), and the
+sense bench on the extracted core gave 46.2 / 44.2 kHz/fF at slow
+(``signoff sim`` of the sense bench at slow), against 49.8 / 47.2 on the
+schematic. The fence was removed, the pitch went to 3.28 um, and node runs on a
+1.64 um TopMetal1 strip over each column, joined by one bar, so it couples
+15.4 fF to vss. Code 64 came down to 251.1 fF and the sensitivity at slow to
+50.2 / 48.0 kHz/fF on the extracted core.
+
+Edge units and the 31 to 32 step
+--------------------------------
+
+Without the fence, a unit beside the dummy ring loses about 0.25 fF of step
+while bit 6 is off and about 0.11 fF while it is on. With the bit map of the
+first cut, bit 5 had 12 of its 32 units on the ring, bits 0 to 4 far fewer, and
+the 31 to 32 step fell to 0.47 fF with node strips and 0.61 fF with one bar
+(extracted, ``make trim_step`` on scratch variants). The bit map was redrawn so
+that each lower bit holds as many ring sides as all bits below it together, or
+one more, with bit 6 still on the checkerboard. Every step is now 1.000 to
+1.575 fF at typical, monotonic.
+
+First DRC of the core
+---------------------
+
+The first ``signoff run`` of ro_pair found two spacing errors in the wiring of
+the pair. The TopMetal1 plate of a c_ref half sat 1.48 um from the link that
+takes the node down to the ring, a notch on one net (TM1.b, 1.64 um), and with
+the narrower node exit of the second array the Metal5 bottom plates of the two
+c_ref halves came 0.04 um apart (M5.b). The ring was moved 0.2 um further out,
+and the two bottom plates are joined under the node strip.
