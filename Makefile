@@ -9,7 +9,7 @@ TRIM_ARRAY := build/trim_array
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup layout picture chain unit signoff pending test trim_step trim_probe crossings clean
+.PHONY: all setup layout picture wiring chain unit signoff pending test trim_step trim_probe crossings clean
 
 all: test
 
@@ -36,6 +36,11 @@ $(LAYOUT)/ro_pair.gds: layout/ro_pair.tcl layout/gds_markers.py
 # the drawn core for the README, committed as doc/ro_pair_layout.png
 picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT)/ro_pair.gds doc/ro_pair_layout.png
+
+# wiring capacitance of both loaded nodes in the extracted core
+wiring: layout
+	signoff extract signoff/ro_pair.toml ro_pair -j 1 --to build/wiring --out build/wiring/extract
+	$(PYTHON) -m dhacf.wiring build/wiring/ro_pair.spice electrode load_r
 
 # chain at typical: f_ref, f_s, beat, ratio and power
 chain: setup layout

@@ -9,8 +9,9 @@ one read the netlists and ran ten short probes of its own. The tables below
 give each finding in short, the fix as built, the test or run that covers it,
 and what has been run for it so far.
 
-Figures are from the schematic with estimated wire loads, none from an
-extracted layout or the model. "CI" is ``signoff run`` of the whole
+Figures in the tables are from the schematic with estimated wire loads, none
+from the model, except where a row says extracted. The last section gives the
+same findings on the drawn and extracted core. "CI" is ``signoff run`` of the whole
 configuration as the README's test command calls it, here the run of
 ``.ci/run`` on a clean clone at the commit that built the circuits described
 (1754 s, and 1494 s with the same figures after rshunt moved into the
@@ -98,8 +99,9 @@ The source is the Design review of the dhacf plan, table of findings.
      - The 1.15 x 1.15 um unit from the kit's generator with ``wmin`` and
        ``lmin`` passed.
      - the trim unit probe (``make trim_probe``); DRC and LVS of ro_pair
-       later
-     - The probe passes, see below. ro_pair is not drawn yet.
+     - The probe passes, see below. Every unit of the drawn arrays is this
+       cell, and ro_pair is DRC clean and matches LVS in
+       ``signoff/ro_pair.toml``.
    * - DR8
      - Ripple harmonics near a typical f_ref of 50 or 60 MHz.
      - f_ref and f_s at typical stay 3% or more away from 50, 60 and
@@ -186,10 +188,14 @@ the review of the Schmitt-first ring, the margin targets and the layout plan.
        gated by its bit.
      - ``make trim_step`` on the extracted array; the trim_residual row on
        the extracted core
-     - ``make trim_step`` on the schematic: every step 1.230 to 1.241 fF at
-       typical, 1.383 to 1.395 fF at wcs and 1.079 to 1.090 fF at bcs,
-       monotonic, the 63 to 64 step 1.256 fF over the full swing at
-       typical. The extracted array waits for the layout.
+     - ``make trim_step`` on the extracted array at typical: every step
+       1.000 to 1.575 fF, the largest from code 55 to 56, monotonic, the 63
+       to 64 step 1.543 fF at one AC point and 1.562 fF over the full swing.
+       The array holds 157.7 fF at code 0, 251.1 fF at code 64 and
+       324.2 fF at code 127. The schematic without wire loads gave 1.273 to
+       1.287 fF. The steps differ because a unit beside the dummy ring, or
+       next to a bit-6 unit in another state, has a different plate residue
+       (Design failures, edge units).
    * - DR12
      - CI time with a switch device per trim unit.
      - Run lengths counted in periods, the pair decks shunted (R1).
@@ -318,7 +324,76 @@ bottom plate to substrate    0.30       0.30       0.30
 
 The wiring capacitances come from one extraction and do not move with the cap
 corner. The unit passed both checks, so the fallback to series strings of
-larger units is not needed. trim_array uses 0.24 fF from the top plate and
-0.14 fF between the plates per unit, as extracted, and 0.5 fF for the bottom
-plate with its route to the switch, of which the route's 0.2 fF is an
-estimate.
+larger units is not needed. Until the array was drawn, trim_array used
+0.24 fF from the top plate and 0.14 fF between the plates per unit, as
+extracted here, and 0.5 fF for the bottom plate with its route to the switch,
+of which the route's 0.2 fF was an estimate. The drawn array has no estimated
+loads left, and its extraction gives about 2.8 fF of wiring on each bottom
+plate in the first, fenced cut and a node that couples 15.4 fF to vss in the
+array as built.
+
+The drawn core
+--------------
+
+ro_pair is drawn by one Magic script and every row of the configuration now
+simulates its extraction, with the beat recovery blocks still schematic. The
+figures below are from the CI run of ``.ci/run`` on a clean clone at the commit
+that drew the core (2476 s), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - id
+     - run on the extracted core
+     - outcome
+   * - DR1
+     - CI sense at every corner, -40 C and 125 C
+     - Lowest S 48.0 kHz/fF at slow and 125 C, 50.2 kHz/fF at slow and
+       -40 C, above the extracted target of 42. The extracted devices carry
+       no pre-layout diffusion estimate, which gains back more than the
+       drawn wiring costs. With the first, fenced array (282.8 fF at code
+       64) the same bench gave 44.2 kHz/fF (Design failures).
+   * - DR2
+     - CI supply at every corner
+     - 1.47% at tt, 1.67% at slow, 1.77% at fast, 1.24% at xff and 1.56% at
+       xss (limit 3%). Crossings on the extracted core: 2.51% at ff, 1.08 V,
+       125 C, above the schematic's 2.4% target and below the limit.
+   * - DR4, case 3
+     - CI chain at every corner
+     - Two edges per beat period at all five corners, beat error at most
+       0.23% (fast).
+   * - DR6
+     - CI trim, 10 samples at slow and at fast
+     - Residual at most 0.74 fF at slow and 0.57 fF at fast (target 0.85 fF,
+       limit 1 fF). The step at slow is 1.67 to 1.90 fF of electrode, above
+       the 1.6 fF budget, because the array's own step reaches 1.575 fF at
+       typical where a bit-6 unit is off. Codes 34 to 48 at slow and 75 to
+       93 at fast.
+   * - DR7
+     - ``signoff run signoff/ro_pair.toml``
+     - DRC clean in the kit's deck, LVS matches 568 devices and 24 ports,
+       SIGNOFF PASS.
+   * - DR8
+     - CI chain and ripple at tt
+     - f_ref 56.10 MHz and f_s 53.91 MHz, 6.5% and 10.2% below 60 MHz and
+       12.2% and 7.8% above 50 MHz. Ripple 0.63% (limit 5%).
+   * - DR10
+     - CI chain, ripple and start; the planted startup fault
+     - Every deck ran with the extracted ro_pair, which holds all four tap
+       buffers. The startup fault now ties the pair's ring supply port to
+       vss in the macro netlist, because a patch of ring_osc.spice no longer
+       reaches a simulation that uses the layout. It was caught.
+   * - DR11
+     - ``make trim_step`` on the extracted array
+     - Every step 1.000 to 1.575 fF at typical, monotonic (the finding's
+       row above).
+   * - DR12
+     - CI wall time
+     - 2476 s against a budget of 25 minutes, with chain runs cut from eight
+       counted beat periods to five. Pair runs could not be cut (README,
+       Simulation cost). The overrun stands on the pending list.
+   * - case 1
+     - CI supply, 5 samples at slow and at fast
+     - At most 7.14% at slow and 8.58% at fast against 3%. The row stays
+       open.

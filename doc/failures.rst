@@ -96,6 +96,13 @@ of five samples from 4.56% to 5.11%. In CI the supply bench now gives 1.77 to
 ring supply that does not move with vdd, which the port vdd_ring leaves room
 for.
 
+On the extracted core CI gave 1.48 to 7.14% at slow and 1.25 to 8.58% at fast
+over the same five samples, and the worst at fast went from 4.73% to 8.58% (sample 4).
+The cause was not traced. The extracted devices carry no pre-layout diffusion
+estimate and the inner nodes carry drawn wiring, which can change how much of
+the loop delay each mismatched device sets. No attempt was made on the drawn
+core.
+
 Chain runs stopped on a timestep too small
 ------------------------------------------
 

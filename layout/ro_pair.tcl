@@ -624,7 +624,8 @@ proc draw_trim_array {labels} {
 }
 
 # floorplan and wiring of the pair
-# cell sizes and port landings, um from each cell's lower-left corner
+# cell sizes and port landings of the cells above, in um from each cell's lower-left
+# corner. They are read off the drawings, so a change there must be copied here.
 set pair(array) {33.93 60.17}
 set pair(node_exit) {29.265 30.905}
 set pair(bit_x) {4.485 7.765 11.045 14.325 17.605 20.885 24.165}

@@ -25,47 +25,102 @@ resistor. The period is then set mostly by that resistor and the node
 capacitance, which makes the beat ratio follow the electrode and little else.
 rppd keeps its value within 10% over process and moves by 170 ppm/K, so the
 ring runs at 41 to 70 MHz over all corners and temperatures. Each trim array
-is 127 unit cells, a 1.15 um cap_cmim with its own switch, so every code step
-is alike. The clock outputs sense_clk and ref_clk come from buffers of their
-own on each ring's tap, and the production trim procedure measures both rings
-there.
+is 127 unit cells, a 1.15 um cap_cmim with its own switch, so no wire is shared
+between bits and the steps stay within 1.0 to 1.6 fF at typical. The clock
+outputs sense_clk and ref_clk come from buffers of their own on each ring's
+tap, and the production trim procedure measures both rings there.
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads and
-junction areas, trimmed at each condition with a 330 fF electrode. Nothing
-here is from an extracted layout or from the model yet. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
-125 C, bcs passives), with the crossings xff (ff, 1.32 V, -40 C, wcs) and xss
-(ss, 1.08 V, 125 C, bcs) as corners of the configuration too. Columns tt to
-xss come from the CI run of `.ci/run` on a clean clone (`signoff run
-signoff/dhacf.toml`) at the commit that built these circuits. Column xfl (ff,
-1.08 V, 125 C, bcs) comes from `make crossings`, which CI does not run.
+Every row below was simulated on the extracted core: ro_pair as drawn and
+extracted with its wiring capacitance, and the mixer, low-pass and Schmitt
+trigger as schematics with estimated wire loads. Each condition is trimmed
+first, with a 330 fF electrode. The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives), with
+the crossings xff (ff, 1.32 V, -40 C, wcs) and xss (ss, 1.08 V, 125 C, bcs) as
+corners of the configuration too. Each cell gives the extracted figure from
+the CI run of `.ci/run` on a clean clone at the commit that drew the core
+(`signoff run signoff/dhacf.toml`), and in parentheses the schematic figure
+from the CI run at the commit before it, whose ro_pair had estimated wire
+loads. Column xfl (ff, 1.08 V, 125 C, bcs) comes from `make crossings`, which
+CI does not run, on the extracted core and, in parentheses, on that schematic. signoff's own table marks these runs "schematic", because part of the
+chain is. The cells.spice of each run holds the extracted ro_pair. Nothing
+here is from the model.
 
 | row | limit | tt | slow | fast | xff | xss | xfl |
 |---|---|---|---|---|---|---|---|
-| function: beat error, two edges per beat | 1% | 0.016% | 0.005% | 0.165% | 0.004% | 0.018% | 0.011% |
-| startup | 2 us | 0.91 us | 0.89 us | 0.92 us | 0.91 us | 0.93 us | 0.93 us |
-| sensitivity at -40 C / 125 C | 40 kHz/fF | 65.4 / 60.3 | 49.8 / 47.2 | 84.7 / 75.5 | 65.7 / 60.7 | 63.5 / 59.2 | 72.3 / 67.3 |
-| supply_ratio, 1.08 to 1.32 V | 3% | 1.36% | 1.61% | 1.51% | 1.64% | 1.29% | 2.34% |
-| supply_ratio_mismatch, 5 samples (open) | 3% | | 6.96% | 4.73% | | | |
-| ripple, 50 mV at 20 MHz | 5% | 0.53% | | | | | |
-| trim_residual, 10 samples | 1 fF | | 0.69 fF | 0.55 fF | | | |
-| trim_offset, 10 samples (reported) | | | 52.4 fF | 39.5 fF | | | |
-| power | 0.3 mW | 0.143 mW | | | | | |
-| temperature_ratio, -40 to 125 C (stretch) | 5% | 9.0% | 9.5% | 7.8% | 8.2% | 8.8% | |
+| function: beat error, two edges per beat | 1% | 0.010% (0.016%) | 0.045% (0.005%) | 0.230% (0.165%) | 0.004% (0.004%) | 0.046% (0.018%) | 0.202% (0.011%) |
+| startup | 2 us | 0.91 (0.91) us | 0.89 (0.89) us | 0.92 (0.92) us | 0.91 (0.91) us | 0.93 (0.93) us | 0.93 (0.93) us |
+| sensitivity at -40 C / 125 C, kHz/fF | 40 | 66.0 / 60.5 (65.4 / 60.3) | 50.2 / 48.0 (49.8 / 47.2) | 84.5 / 75.8 (84.7 / 75.5) | 69.9 / 61.8 (65.7 / 60.7) | 62.5 / 58.6 (63.5 / 59.2) | 72.9 / 68.0 (72.3 / 67.3) |
+| supply_ratio, 1.08 to 1.32 V | 3% | 1.47% (1.36%) | 1.67% (1.61%) | 1.77% (1.51%) | 1.24% (1.64%) | 1.56% (1.29%) | 2.51% (2.34%) |
+| supply_ratio_mismatch, 5 samples (open) | 3% | | 7.14% (6.96%) | 8.58% (4.73%) | | | |
+| ripple, 50 mV at 20 MHz | 5% | 0.63% (0.53%) | | | | | |
+| trim_residual, 10 samples | 1 fF | | 0.74 (0.69) fF | 0.57 (0.55) fF | | | |
+| trim_offset, 10 samples (reported) | | | 53.6 (52.4) fF | 31.2 (39.5) fF | | | |
+| power | 0.3 mW | 0.141 (0.143) mW | | | | | 0.135 (0.137) mW |
+| temperature_ratio, -40 to 125 C (stretch) | 5% | 8.9% (9.0%) | 9.7% (9.5%) | 7.9% (7.8%) | 8.0% (8.2%) | 9.1% (8.8%) | |
 
-At typical the chain runs at f_ref 55.87 MHz and f_s 53.61 MHz with a beat of
-2260 kHz (trim code 62). The fastest reference is 70.1 MHz, at fast and
--40 C. The trim codes chosen over the mismatch samples lie between 30 and 52
-at slow and between 76 and 98 at fast, with steps of 1.45 to 1.53 fF and 1.13
-to 1.20 fF of electrode. The chain draws 0.143 mW at typical, which leaves
-0.157 mW of the 0.3 mW limit for the counter. The trim offset at slow includes
-the pull between the rings near mid-code (Design review, R4). The model, the
+On the extracted core at typical the chain runs at f_ref 56.10 MHz and f_s
+53.91 MHz with a beat of 2196 kHz (trim code 61). The fastest reference is
+70.1 MHz, at fast and -40 C. The trim codes chosen over the mismatch samples
+lie between 34 and 48 at slow and between 75 and 93 at fast, with steps of
+1.67 to 1.90 fF and 1.06 to 1.18 fF of electrode. The step at slow is above
+the 1.6 fF that the trim budget set, and the residual still stays at
+0.74 fF. The chain draws 0.141 mW at typical, which leaves 0.159 mW of the
+0.3 mW limit for the counter. The supply ratio at xfl, 2.51%, is above the
+2.4% that the schematic was held to and below the 3% limit. The model, the
 logic and the flow rows have no figure yet.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with
 the figure and the reason, and are printed by every CI run.
+
+## Layout
+
+ro_pair is drawn by `layout/ro_pair.tcl`, one Magic script that places the
+kit's generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and draws every
+wire. `make layout` writes `build/layout/ro_pair.gds` and adds the EXTBlock
+marker that Magic leaves off rppd (`layout/gds_markers.py`). The block is
+157.4 x 61.4 um, 9657 um^2.
+
+![ro_pair as drawn](doc/ro_pair_layout.png)
+
+The picture is made by `make picture` from the GDS. The rings sit in the
+middle with their four tap buffers between them, and each ring's trim array
+lies on its outer side. The reference side is the mirror image of the sensing
+side. c_ref's two halves sit between the reference array and its ring, above
+and below the node strip, and the sensing side leaves that space free. Each
+array is 8 x 16 unit cells at 3.28 um pitch inside a ring of 48 dummy
+capacitors on vss. A unit is a 1.15 um cap_cmim with its own 1.5/0.13 um
+switch under it. Bit 6 fills the checkerboard and the lower bits are spread
+about the centre, each with its share of places beside the dummy ring. The
+128th place holds a unit whose switch gate is tied to vss (xdead). The bit
+lines run under the capacitors on Metal2, and node runs on a TopMetal1 strip
+over each column. Each ring has a substrate-tap ring, dummy fingers on their
+rails at the ends of its stage-1 rows, and its n-well on vdd_ring. The tap
+buffers have n-wells of their own on vdd.
+
+| port | layer | place |
+|---|---|---|
+| electrode, load_r | TopMetal1 | node strip between each array and its ring |
+| ts0 .. ts6, tr0 .. tr6 | Metal2 | bottom edge, under each array |
+| sense, sense_b, ref, ref_b, sense_clk, ref_clk | Metal2 | tap buffer outputs, centre |
+| vdd_ring, vdd | Metal4 | separate rails at the top edge, centre |
+| vss | Metal1 | rail along the bottom edge |
+
+`signoff run signoff/ro_pair.toml` passes (SIGNOFF PASS in the CI run above).
+The kit's KLayout deck finds no error, LVS matches 568 devices and 24 ports,
+and the reference ring with both arrays at mid-code runs at 55.8 MHz at tt,
+41.3 MHz at slow, 69.8 MHz at fast, 55.5 MHz at xff and 54.6 MHz at xss
+(limit above 20 MHz). Its planted fault, one bit-5 unit entered as bit 4 in
+the bit table, is caught by LVS.
+
+`make wiring` gives 55.8 fF of extracted wiring on electrode and 58.8 fF on
+load_r. The array alone carries 47.9 fF on its node (`python3 -m dhacf.wiring`
+on the extraction of `make trim_step`), so the route from the array to the
+ring adds 7.9 fF on the sensing node. load_r has 3 fF more to vss, next to
+c_ref's bottom plates. `make trim_step` on the extracted array at typical
+gives every step between 1.000 and 1.575 fF, monotonic, with 157.7 fF at code
+0, 251.1 fF at code 64 and 324.2 fF at code 127.
 
 ## Set-up and commands
 
@@ -79,20 +134,24 @@ configuration in `signoff/`, and the pending list):
 
     make test
 
-Both install the Python packages that the project imports (numpy, pytest). The
-project needs `signoff`, the project's sign-off tool, besides ngspice 45 and the
-ihp-sg13g2 kit under `PDK_ROOT`. Only `SIGNOFF PASS`, the last line of
-`signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item is
-on the pending list. `make trim_probe` also needs Magic and KLayout.
+Both install the Python packages that the project imports (numpy, pytest,
+klayout). The project needs `signoff`, the project's sign-off tool, besides
+ngspice 45, Magic and the ihp-sg13g2 kit under `PDK_ROOT`. Only `SIGNOFF PASS`,
+the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list. The layout is built from its script before
+`signoff run`, so no GDS is kept in the project.
 
 | target | what it runs |
 |---|---|
+| `layout` | ro_pair's GDS from `layout/ro_pair.tcl`, with the rppd marker added |
+| `picture` | `doc/ro_pair_layout.png` from that GDS |
+| `wiring` | extraction of ro_pair and the wiring capacitance of both loaded nodes |
 | `chain` | the chain bench at typical |
 | `unit` | the pytest tests of the measurements, the bench decks and the trim procedure |
 | `signoff` | `signoff run` on each configuration |
 | `pending` | prints `signoff/pending` |
 | `test` | `unit`, `signoff` and `pending` |
-| `trim_step` | AC capacitance of the trim array at every code, typical: every step, the largest and monotonicity |
+| `trim_step` | the trim array drawn alone and extracted, then its AC capacitance at every code, typical: every step, the largest and monotonicity |
 | `crossings` | start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives |
 | `trim_probe` | layout, kit DRC, extraction and plate capacitance of one trim unit |
 
@@ -104,17 +163,27 @@ folder of its own.
 
 ## Simulation cost
 
-A switch per trim unit puts 254 more devices into every run. One pair run of
-160 ns at typical took 20.9 s on one core with the whole macro and a switch per
-unit, against 3.9 s for ro_pair alone with one merged switch per bit. Pair
-runs after the first at a condition last six periods of the slower ring, about
-110 ns at typical. The chain ran at about 156 s per simulated microsecond with
-eight runs sharing the cores, and a trimmed chain run at typical (4.2 us) took
-11 minutes. The whole of CI (`.ci/run` on a clean clone with an empty HOME)
-took 1754 s on 8 cores, and 1494 s (about 25 minutes) once rshunt moved into
-the configuration's spice options, with every figure the same. Nearly all of
-it is `signoff run`. The budget is 25 minutes on 8 cores, and the extracted core is not
-measured yet.
+The extracted core keeps the schematic's device count (a switch per trim unit,
+254 in all) and adds 2569 wiring capacitors. One pair run of 160 ns at typical
+took 24 s on one core on the extracted core in a `signoff sim` of the chain
+bench (with the first cut of the trim array), against 20.9 s on the schematic, and 30 s in CI with eight runs sharing
+the cores. Pair runs after the first at a condition last six periods of the
+slower ring. They were not shortened: on the extracted core at tt, -40 C and
+at slow, 125 C, a 100 ps step limit in place of 50 ps moved the beat ratio by
+up to 5e-4 (about 0.45 fF of electrode at slow), and four periods left too few
+edges to measure (scratch runs of the pair deck on CI's netlists). Chain runs
+now settle for one beat period and count five instead of eight, because the
+beat error is held to 1% and stays at 0.23% or less with four counted
+periods. The extracted chain ran at 192 s per simulated microsecond in CI with
+eight runs sharing the cores (577 s for 3.0 us at typical), and 162 s per
+microsecond in a `signoff sim` at typical with fewer runs beside it (first cut
+of the trim array).
+
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 2476 s on
+8 cores with the extracted core, against 1494 s on the schematic and a budget
+of 25 minutes. Nearly all of it is `signoff run signoff/dhacf.toml` (2248 s of
+rows and 142 s of the planted fault). `signoff run signoff/ro_pair.toml` takes
+about 90 s. The overrun is on the pending list.
 
 ## Documents
 
