@@ -390,7 +390,7 @@ that drew the core (2476 s), unless another run is named.
        row above).
    * - DR12
      - CI wall time
-     - 2476 s against a budget of 25 minutes, with chain runs cut from eight
+     - 2476 s, and 2300 s in a second run, against a budget of 25 minutes, with chain runs cut from eight
        counted beat periods to five. Pair runs could not be cut (README,
        Simulation cost). The overrun stands on the pending list.
    * - case 1

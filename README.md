@@ -180,7 +180,8 @@ microsecond in a `signoff sim` at typical with fewer runs beside it (first cut
 of the trim array).
 
 The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 2476 s on
-8 cores with the extracted core, against 1494 s on the schematic and a budget
+8 cores with the extracted core, and 2300 s with the same figures in a second
+run on the commit that recorded them, against 1494 s on the schematic and a budget
 of 25 minutes. Nearly all of it is `signoff run signoff/dhacf.toml` (2248 s of
 rows and 142 s of the planted fault). `signoff run signoff/ro_pair.toml` takes
 about 90 s. The overrun is on the pending list.
