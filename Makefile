@@ -23,15 +23,15 @@ $(SPICEINIT):
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
 	for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$model.osdi" >> $@; done
 
-# a cell drawn by layout/ro_pair.tcl, with the EXTBlock marker that Magic leaves off rppd
+# ro_pair from its script, with the EXTBlock marker that Magic leaves off rppd
 # Magic exits 0 after a script error, so its GDS is removed first and the marker step fails on it.
-$(LAYOUT)/%.gds: layout/ro_pair.tcl layout/gds_markers.py
-	rm -f $@ $(LAYOUT)/$*.magic.gds
-	mkdir -p $(LAYOUT)
-	LAYOUT_DIR=$(LAYOUT) LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
-	$(PYTHON) layout/gds_markers.py $(LAYOUT)/$*.magic.gds $@
-
 layout: $(LAYOUT)/ro_pair.gds
+
+$(LAYOUT)/ro_pair.gds: layout/ro_pair.tcl layout/gds_markers.py
+	rm -f $@ $(LAYOUT)/ro_pair.magic.gds
+	mkdir -p $(LAYOUT)
+	LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
+	$(PYTHON) layout/gds_markers.py $(LAYOUT)/ro_pair.magic.gds $@
 
 # the drawn core for the README, committed as doc/ro_pair_layout.png
 picture: layout
@@ -59,8 +59,11 @@ test: unit signoff pending
 
 # extracted trim array: capacitance and step against code, typical, outside CI
 # The array is drawn alone with its port labels by the same script.
-trim_step: $(SPICEINIT) $(LAYOUT)/trim_array.gds
-	rm -rf $(TRIM_ARRAY)
+trim_step: $(SPICEINIT)
+	rm -rf $(TRIM_ARRAY) $(LAYOUT)/trim_array.gds $(LAYOUT)/trim_array.magic.gds
+	mkdir -p $(LAYOUT)
+	LAYOUT_DIR=$(LAYOUT) LAYOUT_CELL=trim_array magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
+	$(PYTHON) layout/gds_markers.py $(LAYOUT)/trim_array.magic.gds $(LAYOUT)/trim_array.gds
 	signoff extract layout/trim_array.toml trim_array -j 1 --to $(TRIM_ARRAY)/extracted --out $(TRIM_ARRAY)/extract
 	$(PYTHON) -m dhacf.array_deck benches/trim_step.sp $(TRIM_ARRAY)/extracted/trim_array.spice $(TRIM_ARRAY)/trim_step.sp
 	cd $(TRIM_ARRAY) && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b trim_step.sp

@@ -39,15 +39,11 @@ def wiring(netlist, net):
     return dict(found)
 
 
-def unnamed(net):
-    """A net that Magic named by position, or a unit's bottom plate."""
-    return net.startswith("net_") or net.endswith("plate")
-
-
 def report(netlist, net):
     found = wiring(netlist, net)
-    plates = sum(value for other, value in found.items() if unnamed(other))
-    named = {other: value for other, value in found.items() if not unnamed(other)}
+    plates = sum(value for other, value in found.items() if other.startswith("net_") or other.endswith("plate"))
+    named = {other: value for other, value in found.items()
+             if not (other.startswith("net_") or other.endswith("plate"))}
     lines = [f"{net}_wiring_fF = {sum(found.values()):.2f}",
              f"{net}_to_unnamed_nets_fF = {plates:.2f}"]
     for other, value in sorted(named.items(), key=lambda item: -item[1])[:5]:

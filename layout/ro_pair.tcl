@@ -1,29 +1,6 @@
 # ro_pair: the two rings, their trim arrays, c_ref and the tap buffers
 # Every cell is drawn in um from its lower-left corner, and generators are the kit's.
 
-# shared helpers, in um
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc place_cell {cell orientation x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    if {$orientation eq ""} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orientation child 0 0
-    }
-    select clear
-}
-
-proc centre_cell {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
 # ring oscillator and tap buffer
 namespace eval ring {}
 
@@ -31,15 +8,20 @@ proc ring::um {value} {
     return [format %.3fum $value]
 }
 
+proc ring::rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
 # metal pads 0.26 wide around one 0.19 cut, long in y unless pad is h
 proc ring::via {x y {pad v}} {
     if {$pad eq "h"} {
-        paint_box metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     } else {
-        paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     }
-    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # One finger, gate centred on x. edge is the diffusion edge that faces the
@@ -66,22 +48,22 @@ proc ring::fet {name type w l x edge gate} {
 
 # psubdiff or nsubdiff under Metal1, with one row of contacts along the middle
 proc ring::tap {diff contact x1 y1 x2 y2} {
-    paint_box $diff $x1 $y1 $x2 $y2
-    paint_box metal1 $x1 $y1 $x2 $y2
+    rect $diff $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
         set middle [expr {($y1 + $y2) / 2.0}]
-        paint_box $contact [expr {$x1 + 0.2}] [expr {$middle - 0.08}] [expr {$x2 - 0.2}] [expr {$middle + 0.08}]
+        rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.08}] [expr {$x2 - 0.2}] [expr {$middle + 0.08}]
     } else {
         set middle [expr {($x1 + $x2) / 2.0}]
-        paint_box $contact [expr {$middle - 0.08}] [expr {$y1 + 0.2}] [expr {$middle + 0.08}] [expr {$y2 - 0.2}]
+        rect $contact [expr {$middle - 0.08}] [expr {$y1 + 0.2}] [expr {$middle + 0.08}] [expr {$y2 - 0.2}]
     }
 }
 
 # Both gate contacts of a strapped pair stay, but one of them carries no
 # wire, so its pad is widened to the Metal1 minimum area.
 proc ring::gate_pads {x yn yp} {
-    paint_box metal1 [expr {$x - 0.3}] [expr {$yn + 0.14}] [expr {$x + 0.3}] [expr {$yn + 0.3}]
-    paint_box metal1 [expr {$x - 0.3}] [expr {$yp - 0.3}] [expr {$x + 0.3}] [expr {$yp - 0.14}]
+    rect metal1 [expr {$x - 0.3}] [expr {$yn + 0.14}] [expr {$x + 0.3}] [expr {$yn + 0.3}]
+    rect metal1 [expr {$x - 0.3}] [expr {$yp - 0.3}] [expr {$x + 0.3}] [expr {$yp - 0.14}]
 }
 
 proc ring::pin {name layer x1 y1 x2 y2 index} {
@@ -142,67 +124,67 @@ proc ring::ring_osc {labels} {
     tap psd psc 0 [expr {$height - 0.62}] $width $height
     tap psd psc 0 0 0.62 $height
     tap psd psc [expr {$width - 0.62}] 0 $width $height
-    paint_box nwell 3.5 [expr {$yp - 0.31}] 18.53 [expr {$vdd_rail + 0.6}]
+    rect nwell 3.5 [expr {$yp - 0.31}] 18.53 [expr {$vdd_rail + 0.6}]
     tap nsd nsc 3.81 [expr {$vdd_rail - 0.3}] 18.22 [expr {$vdd_rail + 0.3}]
-    paint_box metal1 3.81 [expr {$vdd_rail - 0.35}] 18.22 [expr {$vdd_rail + 0.35}]
+    rect metal1 3.81 [expr {$vdd_rail - 0.35}] 18.22 [expr {$vdd_rail + 0.35}]
 
     # dummies and sources to their rails
-    paint_box metal1 [expr {$ca - 0.82}] 0.5 [expr {$ca + 0.82}] [expr {$yn - 0.07}]
-    paint_box metal1 [expr {$ce - 1.32}] 0.5 [expr {$ce + 1.32}] [expr {$yn - 0.07}]
-    paint_box metal1 [expr {$ca - 0.82}] [expr {$yp + 0.07}] [expr {$ca + 0.82}] $vdd_rail
-    paint_box metal1 [expr {$ce - 0.82}] [expr {$yp + 0.07}] [expr {$ce + 0.82}] $vdd_rail
+    rect metal1 [expr {$ca - 0.82}] 0.5 [expr {$ca + 0.82}] [expr {$yn - 0.07}]
+    rect metal1 [expr {$ce - 1.32}] 0.5 [expr {$ce + 1.32}] [expr {$yn - 0.07}]
+    rect metal1 [expr {$ca - 0.82}] [expr {$yp + 0.07}] [expr {$ca + 0.82}] $vdd_rail
+    rect metal1 [expr {$ce - 0.82}] [expr {$yp + 0.07}] [expr {$ce + 0.82}] $vdd_rail
     foreach {x} [list [expr {$cb - 0.69}] [expr {$cf - 0.32}] [expr {$cg - 0.255}]] {
-        paint_box metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$yn - 0.07}]
-        paint_box metal1 [expr {$x - 0.13}] [expr {$yp + 0.07}] [expr {$x + 0.13}] $vdd_rail
+        rect metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$yn - 0.07}]
+        rect metal1 [expr {$x - 0.13}] [expr {$yp + 0.07}] [expr {$x + 0.13}] $vdd_rail
     }
 
     # gates: poly across the gap, metal1 stubs to the tracks
     foreach {x half} [list $cb 0.5 $cc 0.13 $cd 0.5 $cf 0.13 $cg 0.065] {
-        paint_box poly [expr {$x - $half}] [expr {$yn + 0.2}] [expr {$x + $half}] [expr {$yp - 0.2}]
+        rect poly [expr {$x - $half}] [expr {$yn + 0.2}] [expr {$x + $half}] [expr {$yp - 0.2}]
         gate_pads $x $yn $yp
     }
     foreach {x} [list $cb $cc $cg] {
-        paint_box metal1 [expr {$x - 0.13}] [expr {$yn + 0.14}] [expr {$x + 0.13}] [expr {$t1 + 0.13}]
+        rect metal1 [expr {$x - 0.13}] [expr {$yn + 0.14}] [expr {$x + 0.13}] [expr {$t1 + 0.13}]
     }
-    paint_box metal1 [expr {$cd - 0.13}] [expr {$yn + 0.14}] [expr {$cd + 0.13}] [expr {$t2 + 0.13}]
-    paint_box metal1 [expr {$cf - 0.13}] [expr {$t3 - 0.13}] [expr {$cf + 0.13}] [expr {$yp - 0.14}]
+    rect metal1 [expr {$cd - 0.13}] [expr {$yn + 0.14}] [expr {$cd + 0.13}] [expr {$t2 + 0.13}]
+    rect metal1 [expr {$cf - 0.13}] [expr {$t3 - 0.13}] [expr {$cf + 0.13}] [expr {$yp - 0.14}]
 
     # tracks in the gap: load and s2, s3, tap
-    paint_box metal1 [expr {$xr - 0.48}] [expr {$t1 - 0.13}] [expr {$cc + 0.13}] [expr {$t1 + 0.13}]
-    paint_box metal1 [expr {$cf + 0.14}] [expr {$t1 - 0.13}] [expr {$cg + 0.13}] [expr {$t1 + 0.13}]
-    paint_box metal1 2.7 [expr {$t2 - 0.13}] [expr {$cg + 0.435}] [expr {$t2 + 0.13}]
-    paint_box metal1 [expr {$cc + 0.14}] [expr {$t3 - 0.13}] 18.93 [expr {$t3 + 0.13}]
+    rect metal1 [expr {$xr - 0.48}] [expr {$t1 - 0.13}] [expr {$cc + 0.13}] [expr {$t1 + 0.13}]
+    rect metal1 [expr {$cf + 0.14}] [expr {$t1 - 0.13}] [expr {$cg + 0.13}] [expr {$t1 + 0.13}]
+    rect metal1 2.7 [expr {$t2 - 0.13}] [expr {$cg + 0.435}] [expr {$t2 + 0.13}]
+    rect metal1 [expr {$cc + 0.14}] [expr {$t3 - 0.13}] 18.93 [expr {$t3 + 0.13}]
 
     # n1 and p1: bridge the neighbours, go round the tap drain to xn3 and xp3
-    paint_box metal1 [expr {$cb + 0.56}] [expr {$yn - 0.6}] [expr {$cc - 0.19}] [expr {$yn - 0.2}]
-    paint_box metal1 [expr {$cc - 0.45}] [expr {$yn - 3.32}] [expr {$cc - 0.19}] [expr {$yn - 0.07}]
-    paint_box metal1 [expr {$cc - 0.45}] [expr {$yn - 3.32}] [expr {$cd + 1.32}] [expr {$yn - 3.06}]
-    paint_box metal1 [expr {$cd + 1.06}] [expr {$yn - 3.32}] [expr {$cd + 1.32}] [expr {$yn - 1.4}]
-    paint_box metal1 [expr {$cb + 0.56}] [expr {$yp + 0.4}] [expr {$cc - 0.19}] [expr {$yp + 1.0}]
-    paint_box metal1 [expr {$cc - 0.45}] [expr {$yp + 5.7}] [expr {$cc - 0.19}] [expr {$yp + 6.31}]
-    paint_box metal1 [expr {$cc - 0.45}] [expr {$yp + 6.05}] [expr {$cd - 0.56}] [expr {$yp + 6.31}]
-    paint_box metal1 [expr {$cd - 0.82}] [expr {$yp + 4.4}] [expr {$cd - 0.56}] [expr {$yp + 6.31}]
+    rect metal1 [expr {$cb + 0.56}] [expr {$yn - 0.6}] [expr {$cc - 0.19}] [expr {$yn - 0.2}]
+    rect metal1 [expr {$cc - 0.45}] [expr {$yn - 3.32}] [expr {$cc - 0.19}] [expr {$yn - 0.07}]
+    rect metal1 [expr {$cc - 0.45}] [expr {$yn - 3.32}] [expr {$cd + 1.32}] [expr {$yn - 3.06}]
+    rect metal1 [expr {$cd + 1.06}] [expr {$yn - 3.32}] [expr {$cd + 1.32}] [expr {$yn - 1.4}]
+    rect metal1 [expr {$cb + 0.56}] [expr {$yp + 0.4}] [expr {$cc - 0.19}] [expr {$yp + 1.0}]
+    rect metal1 [expr {$cc - 0.45}] [expr {$yp + 5.7}] [expr {$cc - 0.19}] [expr {$yp + 6.31}]
+    rect metal1 [expr {$cc - 0.45}] [expr {$yp + 6.05}] [expr {$cd - 0.56}] [expr {$yp + 6.31}]
+    rect metal1 [expr {$cd - 0.82}] [expr {$yp + 4.4}] [expr {$cd - 0.56}] [expr {$yp + 6.31}]
 
     # drains across the gap on Metal2: tap, s2, s3
     foreach {x} [list [expr {$cc + 0.32}] [expr {$cf + 0.32}] [expr {$cg + 0.255}]] {
-        paint_box metal2 [expr {$x - 0.13}] [expr {$yn - 0.53}] [expr {$x + 0.13}] [expr {$yp + 0.53}]
+        rect metal2 [expr {$x - 0.13}] [expr {$yn - 0.53}] [expr {$x + 0.13}] [expr {$yp + 0.53}]
     }
 
     # xn3 drain up to vdd, xp3 drain down to the dummy nmos
     set x [expr {$cd - 1.19}]
-    paint_box metal2 [expr {$x - 0.13}] [expr {$yn - 0.53}] [expr {$x + 0.13}] [expr {$vdd_rail + 0.18}]
+    rect metal2 [expr {$x - 0.13}] [expr {$yn - 0.53}] [expr {$x + 0.13}] [expr {$vdd_rail + 0.18}]
     set x [expr {$cd + 0.69}]
-    paint_box metal2 [expr {$x - 0.13}] [expr {$yn - 0.48}] [expr {$x + 0.13}] [expr {$yp + 0.53}]
-    paint_box metal2 [expr {$x - 0.13}] [expr {$yn - 0.48}] [expr {$ce + 0.13}] [expr {$yn - 0.22}]
+    rect metal2 [expr {$x - 0.13}] [expr {$yn - 0.48}] [expr {$x + 0.13}] [expr {$yp + 0.53}]
+    rect metal2 [expr {$x - 0.13}] [expr {$yn - 0.48}] [expr {$ce + 0.13}] [expr {$yn - 0.22}]
 
     # s3 up beside the resistor to its far end
-    paint_box metal2 2.75 [expr {$t2 - 0.18}] 3.01 [expr {$r_top + 0.185}]
-    paint_box metal2 [expr {$xr - 0.43}] [expr {$r_top - 0.185}] 3.01 [expr {$r_top + 0.185}]
+    rect metal2 2.75 [expr {$t2 - 0.18}] 3.01 [expr {$r_top + 0.185}]
+    rect metal2 [expr {$xr - 0.43}] [expr {$r_top - 0.185}] 3.01 [expr {$r_top + 0.185}]
 
     # landings: load on the left edge, tap and vdd on the right edge
-    paint_box metal2 0 [expr {$t1 - 0.185}] [expr {$xr + 0.43}] [expr {$t1 + 0.185}]
-    paint_box metal2 18.62 [expr {$t3 - 0.25}] $width [expr {$t3 + 0.25}]
-    paint_box metal2 16.8 [expr {$vdd_rail - 0.25}] $width [expr {$vdd_rail + 0.25}]
+    rect metal2 0 [expr {$t1 - 0.185}] [expr {$xr + 0.43}] [expr {$t1 + 0.185}]
+    rect metal2 18.62 [expr {$t3 - 0.25}] $width [expr {$t3 + 0.25}]
+    rect metal2 16.8 [expr {$vdd_rail - 0.25}] $width [expr {$vdd_rail + 0.25}]
 
     # vias
     foreach {x} [list [expr {$cc + 0.32}] [expr {$cf + 0.32}] [expr {$cg + 0.255}]] {
@@ -257,36 +239,36 @@ proc ring::tap_buffer {labels} {
 
     # rails
     tap psd psc 0 0 $width 0.62
-    paint_box nwell [expr {$c1 - 0.715}] [expr {$yp - 0.31}] [expr {$c4 + 0.715}] $height
+    rect nwell [expr {$c1 - 0.715}] [expr {$yp - 0.31}] [expr {$c4 + 0.715}] $height
     tap nsd nsc [expr {$c1 - 0.405}] [expr {$vdd_rail - 0.3}] [expr {$c4 + 0.405}] [expr {$vdd_rail + 0.3}]
-    paint_box metal1 [expr {$c1 - 0.405}] [expr {$vdd_rail - 0.35}] [expr {$c4 + 0.405}] [expr {$vdd_rail + 0.35}]
+    rect metal1 [expr {$c1 - 0.405}] [expr {$vdd_rail - 0.35}] [expr {$c4 + 0.405}] [expr {$vdd_rail + 0.35}]
     foreach x $columns {
         set x [expr {$x - 0.255}]
-        paint_box metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$yn - 0.07}]
-        paint_box metal1 [expr {$x - 0.13}] [expr {$yp + 0.07}] [expr {$x + 0.13}] $vdd_rail
+        rect metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$yn - 0.07}]
+        rect metal1 [expr {$x - 0.13}] [expr {$yp + 0.07}] [expr {$x + 0.13}] $vdd_rail
     }
 
     # gates
     foreach x $columns {
-        paint_box poly [expr {$x - 0.1}] [expr {$yn + 0.2}] [expr {$x + 0.1}] [expr {$yp - 0.2}]
+        rect poly [expr {$x - 0.1}] [expr {$yn + 0.2}] [expr {$x + 0.1}] [expr {$yp - 0.2}]
         gate_pads $x $yn $yp
     }
-    paint_box metal1 [expr {$c1 - 0.13}] [expr {$yn + 0.14}] [expr {$c1 + 0.13}] [expr {$t1 + 0.13}]
-    paint_box metal1 [expr {$c2 - 0.13}] [expr {$yn + 0.14}] [expr {$c2 + 0.13}] [expr {$t2 + 0.13}]
-    paint_box metal1 [expr {$c4 - 0.13}] [expr {$yn + 0.14}] [expr {$c4 + 0.13}] [expr {$t2 + 0.13}]
-    paint_box metal1 [expr {$c3 - 0.13}] [expr {$t3 - 0.13}] [expr {$c3 + 0.13}] [expr {$yp - 0.14}]
+    rect metal1 [expr {$c1 - 0.13}] [expr {$yn + 0.14}] [expr {$c1 + 0.13}] [expr {$t1 + 0.13}]
+    rect metal1 [expr {$c2 - 0.13}] [expr {$yn + 0.14}] [expr {$c2 + 0.13}] [expr {$t2 + 0.13}]
+    rect metal1 [expr {$c4 - 0.13}] [expr {$yn + 0.14}] [expr {$c4 + 0.13}] [expr {$t2 + 0.13}]
+    rect metal1 [expr {$c3 - 0.13}] [expr {$t3 - 0.13}] [expr {$c3 + 0.13}] [expr {$yp - 0.14}]
 
     # tracks: in, a, b
-    paint_box metal1 0.12 [expr {$t1 - 0.13}] [expr {$c1 + 0.13}] [expr {$t1 + 0.13}]
-    paint_box metal1 [expr {$c1 + 0.075}] [expr {$t2 - 0.13}] [expr {$c4 + 0.13}] [expr {$t2 + 0.13}]
-    paint_box metal1 [expr {$c2 + 0.075}] [expr {$t3 - 0.13}] [expr {$c3 + 0.13}] [expr {$t3 + 0.13}]
+    rect metal1 0.12 [expr {$t1 - 0.13}] [expr {$c1 + 0.13}] [expr {$t1 + 0.13}]
+    rect metal1 [expr {$c1 + 0.075}] [expr {$t2 - 0.13}] [expr {$c4 + 0.13}] [expr {$t2 + 0.13}]
+    rect metal1 [expr {$c2 + 0.075}] [expr {$t3 - 0.13}] [expr {$c3 + 0.13}] [expr {$t3 + 0.13}]
 
     # drains: a and b across the gap, out_b and out down to the bottom edge
     foreach x $columns bottom [list [expr {$yn - 0.48}] [expr {$yn - 0.48}] 0 0] {
         set x [expr {$x + 0.255}]
-        paint_box metal2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$yp + 0.53}]
+        rect metal2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$yp + 0.53}]
     }
-    paint_box metal2 0 [expr {$t1 - 0.25}] 0.43 [expr {$t1 + 0.25}]
+    rect metal2 0 [expr {$t1 - 0.25}] 0.43 [expr {$t1 + 0.25}]
 
     # vias
     foreach x $columns {
@@ -366,9 +348,14 @@ set trim(last_slot) {2 2 1 0 d 1 2 2}
 # ring places with a bare bottom plate on both sides, for node to leave on the right
 set trim(gap_rows) {7 8}
 
+proc trim_paint {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
 proc trim_square {layer x y size} {
     set half [expr {$size / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    trim_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Metal1 to Metal5, islands before cuts
@@ -379,6 +366,19 @@ proc trim_stack {x y} {
     foreach via {via1 via2 via3 via4} {
         trim_square $via $x $y 0.2
     }
+}
+
+proc trim_centre {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+proc trim_place {cell x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0
+    select clear
 }
 
 proc trim_cell_x {column} {
@@ -403,23 +403,23 @@ proc trim_unit_cell {} {
     load trim_unit
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim cap w 1.15 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0
-    centre_cell cap 0 0
+    trim_centre cap 0 0
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_nmos switch w $trim(switch_width) l 0.13 nf 1 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0
     lassign $trim(switch) x y
-    centre_cell switch $x $y
+    trim_centre switch $x $y
 
     # source to the vss rail
     set half [expr {$trim(pitch) / 2.0}]
     lassign $trim(rail) rail_bottom rail_top
-    paint_box metal1 [expr {$x + 0.125}] $rail_bottom [expr {$x + 0.385}] [expr {$y - 0.6}]
-    paint_box metal1 -$half $rail_bottom $half $rail_top
+    trim_paint metal1 [expr {$x + 0.125}] $rail_bottom [expr {$x + 0.385}] [expr {$y - 0.6}]
+    trim_paint metal1 -$half $rail_bottom $half $rail_top
 
     # gate strap under all five bit lines
     lassign $trim(strap) strap_bottom strap_top
     set strap_end [expr {$trim(line) + 4 * $trim(line_pitch) + 0.145}]
-    paint_box metal1 [expr {$x - 0.215}] $strap_bottom $strap_end $strap_top
+    trim_paint metal1 [expr {$x - 0.215}] $strap_bottom $strap_end $strap_top
 
     # drain up to the bottom plate
     trim_stack {*}$trim(drain)
@@ -430,7 +430,7 @@ proc trim_dummy_cell {} {
     load trim_dummy
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim cap w 1.15 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0
-    centre_cell cap 0 0
+    trim_centre cap 0 0
 }
 
 proc draw_trim_array {labels} {
@@ -462,7 +462,7 @@ proc draw_trim_array {labels} {
         for {set column 0} {$column < $trim(columns)} {incr column} {
             set x [trim_cell_x $column]
             set y [trim_cell_y $row]
-            place_cell trim_unit "" $x $y
+            trim_place trim_unit $x $y
             set bit [lindex $bits $column]
             set slot [lsearch $trim(slots) $bit]
             if {$slot < 0} {
@@ -482,14 +482,14 @@ proc draw_trim_array {labels} {
         set y [trim_cell_y $row]
         if {$row in $trim(gap_rows)} {
             foreach x [list $left $right] {
-                paint_box metal5 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
+                trim_paint metal5 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
             }
         } else {
             lappend ring [list $left $y] [list $right $y]
         }
     }
     foreach place $ring {
-        place_cell trim_dummy "" {*}$place
+        trim_place trim_dummy {*}$place
     }
 
     # vss rails through the ring columns
@@ -500,8 +500,8 @@ proc draw_trim_array {labels} {
     set band_top [expr {$top + $plate + $trim(band)}]
     for {set row 0} {$row < $trim(rows)} {incr row} {
         set y [trim_cell_y $row]
-        paint_box metal1 $band_left [expr {$y + $rail_bottom}] [expr {[trim_cell_x 0] - $half}] [expr {$y + $rail_top}]
-        paint_box metal1 [expr {[trim_cell_x $last_column] + $half}] [expr {$y + $rail_bottom}] $band_right [expr {$y + $rail_top}]
+        trim_paint metal1 $band_left [expr {$y + $rail_bottom}] [expr {[trim_cell_x 0] - $half}] [expr {$y + $rail_top}]
+        trim_paint metal1 [expr {[trim_cell_x $last_column] + $half}] [expr {$y + $rail_bottom}] $band_right [expr {$y + $rail_top}]
     }
 
     # vss band: Metal1 with a substrate tap under Metal5 that holds the dummy plates
@@ -512,12 +512,12 @@ proc draw_trim_array {labels} {
         [list [expr {$band_right - $trim(band)}] $band_bottom $band_right $band_top]]
     foreach edge $edges {
         lassign $edge x1 y1 x2 y2
-        paint_box metal1 $x1 $y1 $x2 $y2
-        paint_box metal5 $x1 $y1 $x2 $y2
+        trim_paint metal1 $x1 $y1 $x2 $y2
+        trim_paint metal5 $x1 $y1 $x2 $y2
         set inset [expr {$trim(band) / 2.0 - 0.18}]
-        paint_box psubdiff [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        trim_paint psubdiff [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
         set inset [expr {$trim(band) / 2.0 - 0.08}]
-        paint_box psc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        trim_paint psc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
 
     # band stacks and TopVia1, between and on the ring places of the side columns
@@ -549,22 +549,22 @@ proc draw_trim_array {labels} {
     set inner 0.82
     set gap_low [expr {[trim_cell_y [expr {[lindex $trim(gap_rows) 0] - 1}]] + $inner}]
     set gap_high [expr {[trim_cell_y [expr {[lindex $trim(gap_rows) end] + 1}]] - $inner}]
-    paint_box metal6 0 0 $width [expr {$bottom + $inner}]
-    paint_box metal6 0 [expr {$top - $inner}] $width $height
-    paint_box metal6 0 0 [expr {$left + $inner}] $height
-    paint_box metal6 [expr {$right - $inner}] 0 $width $gap_low
-    paint_box metal6 [expr {$right - $inner}] $gap_high $width $height
+    trim_paint metal6 0 0 $width [expr {$bottom + $inner}]
+    trim_paint metal6 0 [expr {$top - $inner}] $width $height
+    trim_paint metal6 0 0 [expr {$left + $inner}] $height
+    trim_paint metal6 [expr {$right - $inner}] 0 $width $gap_low
+    trim_paint metal6 [expr {$right - $inner}] $gap_high $width $height
 
     # node strips over the columns and the bar out to the right edge
     set reach [expr {$trim(strip) / 2.0}]
     for {set column 0} {$column < $trim(columns)} {incr column} {
         set x [trim_cell_x $column]
-        paint_box metal6 [expr {$x - $reach}] [expr {[trim_cell_y 0] - $reach}] \
+        trim_paint metal6 [expr {$x - $reach}] [expr {[trim_cell_y 0] - $reach}] \
             [expr {$x + $reach}] [expr {[trim_cell_y $last_row] + $reach}]
     }
     set exit_low [expr {[trim_cell_y $trim(bar_row)] - $reach}]
     set exit_high [expr {[trim_cell_y $trim(bar_row)] + $reach}]
-    paint_box metal6 [expr {[trim_cell_x 0] - $reach}] $exit_low $width $exit_high
+    trim_paint metal6 [expr {[trim_cell_x 0] - $reach}] $exit_low $width $exit_high
 
     # bit lines, from above the top ring to their bus track under the bottom ring
     set track_of {}
@@ -580,12 +580,12 @@ proc draw_trim_array {labels} {
             if {$bit eq "d"} {
                 # the dead unit's line goes on to the vss band
                 set y [expr {$band_bottom + $trim(band) / 2.0}]
-                paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] $line_top
+                trim_paint metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] $line_top
                 trim_square via1 $x $y 0.2
                 continue
             }
             set y [dict get $track_of $bit]
-            paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] $line_top
+            trim_paint metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] $line_top
             trim_square via2 $x $y 0.2
         }
     }
@@ -595,9 +595,9 @@ proc draw_trim_array {labels} {
     set track_right [expr {[trim_line_x $last_column 4] + 0.145}]
     for {set bit 0} {$bit < 7} {incr bit} {
         set y [dict get $track_of $bit]
-        paint_box metal3 $track_left [expr {$y - 0.1}] $track_right [expr {$y + 0.1}]
+        trim_paint metal3 $track_left [expr {$y - 0.1}] $track_right [expr {$y + 0.1}]
         set x [expr {[trim_cell_x $bit] + [lindex $trim(drain) 0]}]
-        paint_box metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$y + 0.145}]
+        trim_paint metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$y + 0.145}]
         trim_square via2 $x $y 0.2
     }
 
@@ -608,16 +608,16 @@ proc draw_trim_array {labels} {
         port make 1
         for {set bit 0} {$bit < 7} {incr bit} {
             set x [expr {[trim_cell_x $bit] + [lindex $trim(drain) 0]}]
-            paint_box metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
+            trim_paint metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
             label b$bit c metal2
             port make [expr {$bit + 2}]
         }
         # vdd has no device in the array, but the check wants every port drawn
         set x [expr {[trim_cell_x $last_column] + [lindex $trim(drain) 0]}]
-        paint_box metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.8
+        trim_paint metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.8
         label vdd c metal2
         port make 9
-        paint_box metal1 $band_left [expr {$height / 2.0}] [expr {$band_left + $trim(band)}] [expr {$height / 2.0 + 0.8}]
+        trim_paint metal1 $band_left [expr {$height / 2.0}] [expr {$band_left + $trim(band)}] [expr {$height / 2.0 + 0.8}]
         label vss c metal1
         port make 10
     }
@@ -647,8 +647,23 @@ set pair(buffer_gap) 2.0
 set pair(centre_gap) 1.0
 set pair(rail) 1.2
 
+proc pair_paint {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc pair_place {cell orientation x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+    select clear
+}
+
 proc pair_label {name layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
+    pair_paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
 }
 
@@ -660,10 +675,10 @@ proc pair_stack {x y bottom top} {
     set cuts {0.2 0.2 0.2 0.2 0.62}
     for {set level $bottom} {$level <= $top} {incr level} {
         set half [expr {[lindex $pads [expr {$level - 1}]] / 2.0}]
-        paint_box [lindex $metals [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        pair_paint [lindex $metals [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         if {$level < $top} {
             set half [expr {[lindex $cuts [expr {$level - 1}]] / 2.0}]
-            paint_box [lindex $vias [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            pair_paint [lindex $vias [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         }
     }
 }
@@ -696,67 +711,67 @@ proc pair_side {} {
     set buffer_x $pair(buffer_x)
     set width $pair(width)
 
-    place_cell trim_array "" 0 0
-    place_cell ring_osc "" $ring_x 0
-    place_cell tap_buffer "" $buffer_x $pair(buffer_y)
-    place_cell tap_buffer v $buffer_x $pair(clock_y)
+    pair_place trim_array "" 0 0
+    pair_place ring_osc "" $ring_x 0
+    pair_place tap_buffer "" $buffer_x $pair(buffer_y)
+    pair_place tap_buffer v $buffer_x $pair(clock_y)
 
     # loaded node on TopMetal1, out of the array and down to the ring's load
     lassign $pair(ring_load) load_end load_low load_high
     set load_y [expr {($load_low + $load_high) / 2.0}]
     set link $pair(link_x)
-    paint_box metal6 $array_width $exit_low [expr {$link + 0.82}] $exit_high
-    paint_box metal6 [expr {$link - 0.82}] [expr {$load_y - 0.82}] [expr {$link + 0.82}] $exit_high
+    pair_paint metal6 $array_width $exit_low [expr {$link + 0.82}] $exit_high
+    pair_paint metal6 [expr {$link - 0.82}] [expr {$load_y - 0.82}] [expr {$link + 0.82}] $exit_high
     pair_stack $link $load_y 2 6
-    paint_box metal2 [expr {$link - 0.2}] $load_low [expr {$ring_x + $load_end}] $load_high
+    pair_paint metal2 [expr {$link - 0.2}] $load_low [expr {$ring_x + $load_end}] $load_high
 
     # tap to both buffers
     lassign $pair(ring_tap) tap_x tap_low tap_high
     lassign $pair(buffer_in) in_end in_low in_high
     set tap_y [expr {($tap_low + $tap_high) / 2.0}]
-    paint_box metal2 [expr {$ring_x + $tap_x}] $tap_low [expr {$buffer_x + $in_end}] $tap_high
+    pair_paint metal2 [expr {$ring_x + $tap_x}] $tap_low [expr {$buffer_x + $in_end}] $tap_high
     set riser [expr {$ring_x + $ring_width + 0.5}]
     set clock_in [expr {$pair(clock_y) - ($in_low + $in_high) / 2.0}]
     pair_stack $riser $tap_y 2 3
     pair_stack $riser $clock_in 2 3
-    paint_box metal3 [expr {$riser - 0.1}] $tap_y [expr {$riser + 0.1}] $clock_in
-    paint_box metal2 [expr {$riser - 0.2}] [expr {$clock_in - 0.25}] [expr {$buffer_x + $in_end}] [expr {$clock_in + 0.25}]
+    pair_paint metal3 [expr {$riser - 0.1}] $tap_y [expr {$riser + 0.1}] $clock_in
+    pair_paint metal2 [expr {$riser - 0.2}] [expr {$clock_in - 0.25}] [expr {$buffer_x + $in_end}] [expr {$clock_in + 0.25}]
 
     # ring supply up the gap to its rail
     lassign $pair(ring_vdd) vdd_x vdd_low vdd_high
     set vdd_y [expr {($vdd_low + $vdd_high) / 2.0}]
     set ring_riser [expr {$riser + 0.7}]
     set ring_rail [expr {$pair(top) + 2.0}]
-    paint_box metal2 [expr {$ring_x + $vdd_x}] $vdd_low [expr {$ring_riser + 0.2}] $vdd_high
+    pair_paint metal2 [expr {$ring_x + $vdd_x}] $vdd_low [expr {$ring_riser + 0.2}] $vdd_high
     pair_stack $ring_riser $vdd_y 2 3
-    paint_box metal3 [expr {$ring_riser - 0.2}] $vdd_y [expr {$ring_riser + 0.2}] [expr {$ring_rail + $pair(rail)}]
+    pair_paint metal3 [expr {$ring_riser - 0.2}] $vdd_y [expr {$ring_riser + 0.2}] [expr {$ring_rail + $pair(rail)}]
     pair_stack $ring_riser [expr {$ring_rail + $pair(rail) / 2.0}] 3 4
-    paint_box metal4 [expr {$ring_riser - 0.2}] $ring_rail $width [expr {$ring_rail + $pair(rail)}]
+    pair_paint metal4 [expr {$ring_riser - 0.2}] $ring_rail $width [expr {$ring_rail + $pair(rail)}]
 
     # buffer supply, the two rails joined and taken up to their own rail
     lassign $pair(buffer_rails) rail_left rail_right rail_low rail_high
     set joint_low [expr {$pair(buffer_y) + $rail_low}]
     set joint_high [expr {$pair(clock_y) - $rail_low}]
-    paint_box metal1 [expr {$buffer_x + $rail_left}] $joint_low [expr {$buffer_x + $rail_right}] $joint_high
+    pair_paint metal1 [expr {$buffer_x + $rail_left}] $joint_low [expr {$buffer_x + $rail_right}] $joint_high
     set buffer_riser [expr {$buffer_x + $buffer_width / 2.0}]
     set joint [expr {($joint_low + $joint_high) / 2.0}]
     set buffer_rail $pair(top)
     pair_stack $buffer_riser $joint 1 3
-    paint_box metal3 [expr {$buffer_riser - 0.2}] $joint [expr {$buffer_riser + 0.2}] [expr {$buffer_rail + $pair(rail)}]
+    pair_paint metal3 [expr {$buffer_riser - 0.2}] $joint [expr {$buffer_riser + 0.2}] [expr {$buffer_rail + $pair(rail)}]
     pair_stack $buffer_riser [expr {$buffer_rail + $pair(rail) / 2.0}] 3 4
-    paint_box metal4 [expr {$buffer_riser - 0.2}] $buffer_rail $width [expr {$buffer_rail + $pair(rail)}]
+    pair_paint metal4 [expr {$buffer_riser - 0.2}] $buffer_rail $width [expr {$buffer_rail + $pair(rail)}]
 
     # vss: a Metal1 rail under everything, up the buffer gap to both buffer rails
     set bottom [expr {-$pair(rail)}]
-    paint_box metal1 0 $bottom $width 0.5
+    pair_paint metal1 0 $bottom $width 0.5
     set strap [expr {$buffer_x - 0.6}]
-    paint_box metal1 [expr {$strap - 0.4}] $bottom $strap [expr {$pair(clock_y) - 0.1}]
-    paint_box metal1 $strap $pair(buffer_y) [expr {$buffer_x + 0.3}] [expr {$pair(buffer_y) + 0.62}]
-    paint_box metal1 $strap [expr {$pair(clock_y) - 0.62}] [expr {$buffer_x + 0.3}] $pair(clock_y)
+    pair_paint metal1 [expr {$strap - 0.4}] $bottom $strap [expr {$pair(clock_y) - 0.1}]
+    pair_paint metal1 $strap $pair(buffer_y) [expr {$buffer_x + 0.3}] [expr {$pair(buffer_y) + 0.62}]
+    pair_paint metal1 $strap [expr {$pair(clock_y) - 0.62}] [expr {$buffer_x + 0.3}] $pair(clock_y)
 
     # bit stubs down to the block edge
     foreach x $pair(bit_x) {
-        paint_box metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] 0.4
+        pair_paint metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] 0.4
     }
 }
 
@@ -770,14 +785,17 @@ proc pair_cref {} {
         set x [expr {$pair(width) - $pair(cref_x) - $half}]
         box values [format %.3fum $x] [format %.3fum $centre] [format %.3fum $x] [format %.3fum $centre]
         magic::gencell sg13g2::cap_cmim $name w 9.93 l 9.93
-        centre_cell $name $x $centre
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$centre - ($y2 - $y1) / 2.0}]]
+        select clear
         lassign $pair(array_band) band_inner band_outer
         set band [expr {$pair(width) - $band_inner}]
-        paint_box metal5 [expr {$x + $half - 0.1}] [expr {$centre - 2.0}] $band [expr {$centre + 2.0}]
+        pair_paint metal5 [expr {$x + $half - 0.1}] [expr {$centre - 2.0}] $band [expr {$centre + 2.0}]
     }
 
     # the two bottom plates meet under the strip
-    paint_box metal5 [expr {$x - $half}] [expr {$exit_low - $plate}] [expr {$x + $half}] [expr {$exit_high + $plate}]
+    pair_paint metal5 [expr {$x - $half}] [expr {$exit_low - $plate}] [expr {$x + $half}] [expr {$exit_high + $plate}]
 }
 
 proc draw_ro_pair {} {
@@ -792,8 +810,8 @@ proc draw_ro_pair {} {
     load ro_pair
     box values 0 0 0 0
     set width $pair(width)
-    place_cell ro_side "" -$width 0
-    place_cell ro_side h $width 0
+    pair_place ro_side "" -$width 0
+    pair_place ro_side h $width 0
     pair_cref
 
     # ports, each side mirrored about x = 0
