@@ -9,13 +9,13 @@ TRIM_ARRAY := build/trim_array
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup layout picture wiring chain unit signoff pending test trim_step trim_probe crossings clean
+.PHONY: all setup layout picture wiring chain model logic flow plots ripple_steps unit signoff pending test trim_step trim_probe crossings clean
 
 all: test
 
 # python packages the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib
 
 # ngspice start-up file for runs outside signoff
 $(SPICEINIT):
@@ -46,6 +46,23 @@ wiring: layout
 chain: setup layout
 	signoff sim signoff/dhacf.toml chain --corner tt
 
+# model fitted on the extracted core at typical, its beat against the transistors and its resolution
+model: setup layout
+	signoff sim signoff/dhacf.toml model --corner tt
+
+# counter bench and reset test in Icarus around the model, as signoff runs them
+logic:
+	$(PYTHON) -m dhacf.logic
+
+# counter through the stock OpenROAD flow: routed slack at both library corners, violations and power at typical
+flow:
+	$(PYTHON) -m dhacf.flow
+
+# datasheet curves from the output folder of a signoff run, named by RUN_NAME
+RUN ?= build/signoff/dhacf
+plots: setup
+	$(PYTHON) -m dhacf.plots $(RUN) doc --name "$(RUN_NAME)"
+
 unit: setup $(SPICEINIT)
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests
 
@@ -71,6 +88,10 @@ trim_step: $(SPICEINIT)
 # start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives, outside CI
 crossings: setup layout
 	signoff sim benches/crossings.toml start sense supply chain --corner xfl --samples 0 --out build/crossings
+
+# beat shift under ripple at five trim codes about the trimmed one, typical, outside CI
+ripple_steps: setup layout
+	signoff sim benches/ripple_steps.toml ripple_steps --corner tt --samples 0 --out build/ripple_steps
 
 # one 1.15 um cap_cmim: layout, kit DRC, extraction, plate capacitance
 # Magic exits 0 after a script error, so the old GDS is removed first and a failed probe stops at DRC.

@@ -20,10 +20,11 @@ vground vss 0 0
 .tran {step} {stop} 0 {step}
 
 .control
-save ref_clk sense_clk
+save ref_clk sense_clk electrode xdut.xpair.load_r
 run
 set wr_singlescale
 set wr_vecnames
 wrdata pair.dat v(ref_clk) v(sense_clk)
+wrdata nodes.dat v(electrode) v(xdut.xpair.load_r)
 .endc
 .end

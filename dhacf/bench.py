@@ -266,6 +266,37 @@ def bench_ripple(condition):
     return 0
 
 
+# DR8: the beat shift under ripple as the trim code moves f_ref, outside CI
+RIPPLE_STEPS = (-16, -8, 0, 8, 16)
+
+
+def bench_ripple_steps(condition):
+    measure_at = condition.pair()
+    result = trimmed(measure_at)
+    codes = [result.code + step for step in RIPPLE_STEPS if 0 <= result.code + step < trim.CODES]
+    pairs = {code: result.measurements.get(code) or measure_at(code, ELECTRODE) for code in codes}
+    with ThreadPoolExecutor(4) as pool:
+        runs = {(code, ripple): pool.submit(run_chain, condition, code, f_ref - f_s,
+                                            f"{'ripple' if ripple else 'clean'}_code{code}", ripple)
+                for code, (f_ref, f_s) in pairs.items() for ripple in (False, True)}
+        runs = {key: run.result() for key, run in runs.items()}
+    shifts = []
+    for code in codes:
+        clean, rippled = runs[(code, False)], runs[(code, True)]
+        for name, chain in (("clean", clean), ("ripple", rippled)):
+            if chain["edges"] != 2:
+                print(f"ripple_steps: {chain['edges']} output edges in one beat period of the "
+                      f"{name} run at code {code}", file=sys.stderr)
+                return 1
+        shift = 100 * abs(rippled["f_beat"] - clean["f_beat"]) / clean["f_beat"]
+        report(f"f_ref_mhz_code{code}", clean["f_ref"] / 1e6)
+        report(f"f_s_mhz_code{code}", clean["f_s"] / 1e6)
+        report(f"beat_shift_pct_code{code}", shift)
+        shifts.append(shift)
+    report("beat_shift_pct_worst", measure.worst(shifts, larger_is_worse=True))
+    return 0
+
+
 def start_figures(folder, vdd, name="start.dat"):
     time, vectors = measure.read_wrdata(Path(folder) / name)
     if len(vectors) != 2:
@@ -296,6 +327,7 @@ BENCHES = {
     "temp": bench_temp,
     "trim": bench_trim,
     "ripple": bench_ripple,
+    "ripple_steps": bench_ripple_steps,
 }
 
 

@@ -173,19 +173,26 @@ def pin_parameters(code_ref, code_sense=MID_CODE):
     return parameters
 
 
+def pair_folder(folder, code_ref, electrode_f, code_sense=MID_CODE):
+    name = f"pair_code{code_ref}_electrode{electrode_f * 1e15:.3f}ff".replace(".", "p")
+    if code_sense != MID_CODE:
+        name += f"_sense{code_sense}"
+    return Path(folder) / name
+
+
 def measure_pair(code_ref, electrode_f, folder, header=None, netlist=None, vdd=None,
-                 stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12):
+                 stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12, code_sense=MID_CODE):
     header = _environment_path(header, "SIGNOFF_HEADER")
     netlist = _environment_path(netlist, "SIGNOFF_NETLIST")
     if vdd is None:
         vdd = supply_voltage(header)
-    name = f"pair_code{code_ref}_electrode{electrode_f * 1e15:.3f}ff".replace(".", "p")
-    run_folder = Path(folder) / name
+    run_folder = pair_folder(folder, code_ref, electrode_f, code_sense)
+    name = run_folder.name
 
     parameters = dict(electrode=spice.number(electrode_f), stop=spice.number(stop_s),
-                      step=spice.number(max_step_s), **pin_parameters(code_ref))
+                      step=spice.number(max_step_s), **pin_parameters(code_ref, code_sense))
     spice.run_bench(PAIR_DECK, run_folder, parameters,
-                    {"header.spice": header, "netlist.spice": netlist}, outputs=["pair.dat"])
+                    {"header.spice": header, "netlist.spice": netlist}, outputs=["pair.dat", "nodes.dat"])
 
     time, vectors = measurement.read_wrdata(run_folder / "pair.dat",
                                             names=["v(ref_clk)", "v(sense_clk)"])

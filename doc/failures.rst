@@ -258,3 +258,20 @@ takes the node down to the ring, a notch on one net (TM1.b, 1.64 um), and with
 the narrower node exit of the second array the Metal5 bottom plates of the two
 c_ref halves came 0.04 um apart (M5.b). The ring was moved 0.2 um further out,
 and the two bottom plates are joined under the node strip.
+
+Model of the trim array as fixed bit weights
+--------------------------------------------
+
+The first fits of the real-number model took each trim bit as a fixed
+capacitance, read by toggling single bits on the extracted core at typical
+(scratch runs of the model bench, `python3 -m dhacf.model` outside signoff).
+With the bits read about code 64 the model put a 23 fF step between codes 63
+and 64, where the transistors step by about 1.5 fF, and with the bits read about
+code 0 it missed the beat at code 60 by 3.8%. One straight line through codes
+32, 64 and 96 missed by 11%. A sweep of the reference code on the same netlist
+gave 34 ps of reference period a code below code 64 and 26 ps above it,
+monotonic, with no jump at the carry. An open unit couples to the plates of its
+neighbours, and bit 6 fills the checkerboard, so every lower bit adds less while
+bit 6 is set and the array is not a sum of bit weights. The model now holds the
+array as a table at codes 0, 32, 64, 96 and 127, straight between them, and at
+typical it missed the transistors by 0.03% at the code that it picked.

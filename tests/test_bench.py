@@ -50,3 +50,38 @@ def test_condition_needs_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_DIR"):
         bench.Condition()
+
+
+def ripple_stand_in(monkeypatch, beats, edges=2):
+    # the pair follows the code, and each chain run returns the beat of its own name
+    def measure_pair(code, electrode_f, folder, header, netlist, **lengths):
+        return 56.146e6 - 10e3 * (code - 60), 53.9e6
+
+    def run_chain(condition, code, beat_hz, name, ripple=False):
+        return dict(f_ref=56e6, f_s=53.9e6, f_beat=beats.get((code, ripple), 2.1e6),
+                    edges=edges, periods=5, power=1e-4)
+    monkeypatch.setattr(trim, "measure_pair", measure_pair)
+    monkeypatch.setattr(bench, "run_chain", run_chain)
+
+
+def trimmed_code(condition):
+    result = bench.trimmed(condition.pair())
+    return result.code
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_steps_reports_the_worst_code(condition, monkeypatch, capsys, order):
+    ripple_stand_in(monkeypatch, {})
+    code = trimmed_code(condition)
+    capsys.readouterr()
+    low, high = code - 8 * order, code + 8 * order
+    ripple_stand_in(monkeypatch, {(low, True): 2.1e6 * 1.02, (high, True): 2.1e6 * 0.97})
+    assert bench.bench_ripple_steps(condition) == 0
+    printed = capsys.readouterr().out
+    assert f"beat_shift_pct_code{low} = 2\n" in printed
+    assert "beat_shift_pct_worst = 3\n" in printed
+
+
+def test_ripple_steps_fails_on_a_broken_beat(condition, monkeypatch):
+    ripple_stand_in(monkeypatch, {}, edges=3)
+    assert bench.bench_ripple_steps(condition) == 1

@@ -1,0 +1,327 @@
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dhacf import bench, logic, measure, spice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+NOISE_DECK = ROOT / "benches" / "stage_noise.sp"
+MODEL = ROOT / "model" / "dhacf_model.sv"
+GATES_BENCH = ROOT / "model" / "dhacf_gates_tb.sv"
+COUNTER = [ROOT / "rtl" / "dhacf_counter.sv", ROOT / "rtl" / "dhacf_clock_gate.sv"]
+
+BOLTZMANN = 1.380649e-23
+ELECTRODE = bench.ELECTRODE
+GATE_S = 1e-3
+GATES = 20
+
+# fit runs: reference code, sensing code, electrode
+# The reference ring is read at the knots of the array table, the sensing ring
+# at an electrode step and at a step of its own array, which puts the table in
+# farads. The arrays are mirror images, so both carry the same table.
+ELECTRODE_STEP = 10e-15
+KNOTS = (0, 32, 64, 96, 127)
+FIT_RUNS = {
+    "code0": (0, 64, ELECTRODE + ELECTRODE_STEP),
+    "code32": (32, 64, ELECTRODE),
+    "code64": (64, 64, ELECTRODE),
+    "code96": (96, 96, ELECTRODE),
+    "code127": (127, 64, ELECTRODE),
+}
+
+# c_ref as drawn, two 9.93 um cap_cmim plates
+C_REF = 299e-15
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Fit:
+    t0_sense: float
+    k_sense: float
+    t0_ref: float
+    k_ref: float
+    table: tuple
+
+    def array(self, code):
+        if not 0 <= code < trim.CODES:
+            raise ModelError(f"trim code {code} is outside 0..{trim.CODES - 1}")
+        return float(np.interp(code, KNOTS, self.table))
+
+    def period_sense(self, electrode, code=trim.MID_CODE):
+        return self.t0_sense + self.k_sense * (electrode + self.array(code))
+
+    def period_ref(self, code):
+        return self.t0_ref + self.k_ref * (C_REF + self.array(code))
+
+    def ratio(self, code, electrode=ELECTRODE):
+        return 1 - self.period_ref(code) / self.period_sense(electrode)
+
+    def trim_code(self, target=trim.TARGET):
+        return min(range(trim.CODES), key=lambda code: abs(self.ratio(code) - target))
+
+    def count(self, code, gate_cycles, electrode=ELECTRODE):
+        return gate_cycles * (1 - self.period_ref(code) / self.period_sense(electrode))
+
+    def counts_per_farad(self, code, gate_cycles):
+        # count = gate_cycles * T_ref * (1/T_ref - 1/T_s), differentiated in the electrode
+        period_sense = self.period_sense(ELECTRODE)
+        return gate_cycles * self.period_ref(code) * self.k_sense / period_sense**2
+
+
+def fit(periods):
+    # periods: name -> (T_ref, T_s) of the FIT_RUNS
+    for name in FIT_RUNS:
+        if name not in periods:
+            raise ModelError(f"fit run {name} is missing")
+        if any(not value > 0 for value in periods[name]):
+            raise ModelError(f"fit run {name} has a period that is not positive")
+
+    # sensing ring at code 64 and 330 fF, read three times
+    sense = float(np.mean([periods[name][1] for name in ("code32", "code64", "code127")]))
+    k_sense = (periods["code0"][1] - sense) / ELECTRODE_STEP
+    if k_sense <= 0:
+        raise ModelError("the sensing period does not grow with the electrode")
+    array_step = (periods["code96"][1] - sense) / k_sense
+    if array_step <= 0:
+        raise ModelError("the sensing period does not grow from code 64 to 96")
+
+    # reference ring, with its slope from the same array step
+    ref = [periods[f"code{code}"][0] for code in KNOTS]
+    if any(later <= earlier for earlier, later in zip(ref, ref[1:])):
+        raise ModelError("the reference period does not grow with its trim code")
+    k_ref = (ref[3] - ref[2]) / array_step
+    table = tuple((period - ref[0]) / k_ref for period in ref)
+
+    t0_sense = sense - k_sense * (ELECTRODE + table[2])
+    t0_ref = ref[0] - k_ref * C_REF
+    return Fit(t0_sense, k_sense, t0_ref, k_ref, table)
+
+
+# jitter estimate
+
+@dataclass
+class TripPoint:
+    level: float
+    gain: float
+    output_noise: float
+    current: float
+
+
+def parse_noise_log(text):
+    values = {}
+    for name in ("trip", "gain", "load_current", "onoise_total"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"noise run: {len(found)} values of {name}, one expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ModelError(f"noise run: {name} = {found[0]} is not a number") from None
+    if values["gain"] == 0:
+        raise ModelError("noise run: stage 1 has no gain at its trip point")
+    return TripPoint(values["trip"], values["gain"], values["onoise_total"],
+                     values["load_current"])
+
+
+def trip_slopes(time, node, level, direction, skip):
+    # slope of the loaded node where it crosses a trip point, averaged over the run
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
+    slope = np.gradient(node, time)
+    times = measure.level_crossings(time, node, level, direction)
+    times = times[times >= skip]
+    if len(times) < 2:
+        raise ModelError(f"the loaded node crosses {level:.3f} V only {len(times)} times")
+    values = np.interp(times, time, slope)
+    if direction == "rise" and np.any(values <= 0) or direction == "fall" and np.any(values >= 0):
+        raise ModelError("the slope at a trip point has the wrong sign")
+    return float(np.mean(np.abs(values)))
+
+
+def period_jitter(upper, lower, slope_up, slope_down, vdd, temperature_c):
+    # Each trip decision is moved by the voltage noise at the loaded node over
+    # its slope there: stage 1's own noise, referred to its input, and the node's
+    # kT/C, with C from the charge current through rppd and the slope.
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    variance = 0.0
+    for point, slope, swing in ((upper, slope_up, vdd - upper.level),
+                                (lower, slope_down, lower.level)):
+        if slope <= 0 or point.current == 0:
+            raise ModelError("a trip point has no slope or no charge current")
+        resistance = abs(swing / point.current)
+        capacitance = swing / (resistance * slope)
+        voltage = (point.output_noise / point.gain)**2 + kt / capacitance
+        variance += voltage / slope**2
+    return math.sqrt(variance)
+
+
+def phase_noise_dbc(jitter, frequency, offset=1e6):
+    # white-noise ring oscillator: L(df) = f0^3 sigma_T^2 / df^2
+    return 10 * math.log10(frequency**3 * jitter**2 / offset**2)
+
+
+def count_errors(counts, expected):
+    counts = np.asarray(counts, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if counts.shape != expected.shape:
+        raise ModelError(f"{len(counts)} counts against {len(expected)} expected")
+    return counts - expected
+
+
+def resolution_af(errors, counts_per_farad):
+    # three standard deviations of the reading's error, in attofarads
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 3:
+        raise ModelError(f"{len(errors)} gates, at least 3 are needed for a spread")
+    if counts_per_farad <= 0:
+        raise ModelError("the count does not grow with the electrode")
+    return 3 * float(np.std(errors, ddof=1)) / counts_per_farad * 1e18
+
+
+# icarus run of the model and the counter
+
+def parse_gates_log(text, gates):
+    counts = [int(value) for value in re.findall(r"^count = (\d+)\s*$", text, re.MULTILINE)]
+    found = re.findall(r"^beat_hz = (\S+)\s*$", text, re.MULTILINE)
+    if len(counts) != gates:
+        raise ModelError(f"model run: {len(counts)} counts, {gates} expected")
+    if len(found) != 1:
+        raise ModelError(f"model run: {len(found)} beat frequencies, one expected")
+    try:
+        beat = float(found[0])
+    except ValueError:
+        raise ModelError(f"model run: beat_hz = {found[0]} is not a number") from None
+    if not beat > 0:
+        raise ModelError(f"model run: beat of {beat:g} Hz")
+    return counts, beat
+
+
+def run_gates(folder, fit, code, gate_cycles, jitter_ref, jitter_sense, seed, gates=GATES,
+              electrode_step=0.0):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = dict(T0_SENSE=fit.t0_sense, K_SENSE=fit.k_sense, T0_REF=fit.t0_ref,
+                      K_REF=fit.k_ref, C_REF=C_REF,
+                      **{f"ARRAY_{code}": value for code, value in zip(KNOTS[1:], fit.table[1:])},
+                      JITTER_SENSE=jitter_sense, JITTER_REF=jitter_ref, ELECTRODE=ELECTRODE,
+                      ELECTRODE_STEP=electrode_step)
+    command = ["iverilog", "-g2012", "-o", "gates.vvp", "-s", "dhacf_gates_tb"]
+    command += [f"-Pdhacf_gates_tb.{name}={value:.9e}" for name, value in parameters.items()]
+    command += [f"-Pdhacf_gates_tb.{name}={value}" for name, value in
+                dict(TRIM_REF=code, GATE_CYCLES=gate_cycles, GATES=gates, SEED=seed).items()]
+    command += [str(GATES_BENCH), str(MODEL), *map(str, COUNTER), *map(str, logic.copy_kit(folder))]
+    for step in (command, ["vvp", "-n", "gates.vvp"]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True,
+                                errors="replace")
+        (folder / f"{step[0]}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise ModelError(f"{step[0]} exited with {result.returncode}, see {folder}")
+    return parse_gates_log((folder / "vvp.log").read_text(), gates)
+
+
+# the bench
+
+def noise_run(condition, level):
+    folder = condition.folder / f"noise_{'upper' if level else 'lower'}"
+    text = spice.run_bench(NOISE_DECK, folder, dict(level=level),
+                           {"header.spice": condition.header,
+                            "ring_osc.spice": ROOT / "circuit" / "ring_osc.spice",
+                            "tap_buffer.spice": ROOT / "circuit" / "tap_buffer.spice"})
+    return parse_noise_log(text)
+
+
+def bench_model(condition):
+    folder = condition.folder / "fit"
+
+    def pair(code_ref, code_sense, electrode):
+        return trim.measure_pair(code_ref, electrode, folder, condition.header,
+                                 condition.netlist, code_sense=code_sense,
+                                 max_step_s=bench.PAIR_STEP, **bench.PAIR_FIRST)
+
+    # fit and noise runs
+    with ThreadPoolExecutor(len(FIT_RUNS) + 2) as pool:
+        runs = {name: pool.submit(pair, *settings) for name, settings in FIT_RUNS.items()}
+        upper = pool.submit(noise_run, condition, 1)
+        lower = pool.submit(noise_run, condition, 0)
+        frequencies = {name: run.result() for name, run in runs.items()}
+        upper, lower = upper.result(), lower.result()
+    model = fit({name: (1 / f_ref, 1 / f_s) for name, (f_ref, f_s) in frequencies.items()})
+    bench.report("t0_sense_ns", model.t0_sense * 1e9)
+    bench.report("k_sense_ps_per_ff", model.k_sense * 1e-3)
+    bench.report("t0_ref_ns", model.t0_ref * 1e9)
+    bench.report("k_ref_ps_per_ff", model.k_ref * 1e-3)
+    for code, value in zip(KNOTS[1:], model.table[1:]):
+        bench.report(f"array_{code}_ff", value * 1e15)
+
+    # jitter from the trip points and the slopes of the first fit run
+    time, nodes = measure.read_wrdata(
+        trim.pair_folder(folder, 64, ELECTRODE) / "nodes.dat",
+        names=["v(electrode)", "v(xdut.xpair.load_r)"])
+    skip = bench.PAIR_FIRST["skip_s"]
+    jitter = {}
+    for ring, node in (("sense", "v(electrode)"), ("ref", "v(xdut.xpair.load_r)")):
+        up = trip_slopes(time, nodes[node], upper.level, "rise", skip)
+        down = trip_slopes(time, nodes[node], lower.level, "fall", skip)
+        jitter[ring] = period_jitter(upper, lower, up, down, condition.vdd, condition.temp)
+        bench.report(f"jitter_{ring}_ps", jitter[ring] * 1e12)
+    bench.report("upper_trip_v", upper.level)
+    bench.report("lower_trip_v", lower.level)
+    bench.report("phase_noise_ref_dbc_1mhz",
+                 phase_noise_dbc(jitter["ref"], 1 / model.period_ref(trim.MID_CODE)))
+
+    # the model's own trim, then a transistor run at its code
+    code = model.trim_code()
+    f_ref, f_s = trim.measure_pair(code, ELECTRODE, condition.folder / "check",
+                                   condition.header, condition.netlist,
+                                   max_step_s=bench.PAIR_STEP, **bench.PAIR_FIRST)
+    # The electrode steps by a twentieth of a count after each gate, so the
+    # fraction of a count that a gate cannot show is spread over the gates and
+    # the spread holds the quantization, as for particles of any size.
+    gate_cycles = trim.gate_cycles(1 / model.period_ref(code), GATE_S)
+    per_farad = model.counts_per_farad(code, gate_cycles)
+    step = 1 / (GATES * per_farad)
+    counts, beat = run_gates(condition.folder / "gates", model, code, gate_cycles,
+                             jitter["ref"], jitter["sense"], seed=1, electrode_step=step)
+    expected = [model.count(code, gate_cycles, ELECTRODE + gate * step) for gate in range(GATES)]
+    errors = count_errors(counts, expected)
+    bench.report("code", code)
+    bench.report("gate_cycles", gate_cycles)
+    bench.report("f_ref_mhz", f_ref / 1e6)
+    bench.report("f_s_mhz", f_s / 1e6)
+    bench.report("beat_transistor_khz", (f_ref - f_s) / 1e3)
+    bench.report("beat_model_khz", beat / 1e3)
+    bench.report("beat_error_pct", measure.beat_error_pct(beat, f_ref, f_s))
+    bench.report("count_first", counts[0])
+    bench.report("count_error_sigma", float(np.std(errors, ddof=1)))
+    bench.report("sensitivity_khz_per_ff", per_farad / GATE_S * 1e-18)
+    bench.report("resolution_af", resolution_af(errors, per_farad))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dhacf.model")
+    parser.parse_args(argv)
+    try:
+        return bench_model(bench.Condition())
+    except (ModelError, logic.LogicError, bench.BenchError, trim.TrimError, spice.SimulationError,
+            measure.MeasurementError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dhacf import model, trim
+
+CORNERS = ("tt", "slow", "fast", "xff", "xss")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+CORNER_LINE = re.compile(r"^\*\s*(\w+)")
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def read_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        found = FIGURE.match(line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise PlotError(f"{path}: {line.strip()} is not a figure") from None
+    if not figures:
+        raise PlotError(f"{path}: no figures")
+    return figures
+
+
+def condition(header):
+    # signoff's header names the corner on its first line and sets the temperature
+    header = Path(header)
+    if not header.is_file():
+        raise PlotError(f"{header}: no such header")
+    text = header.read_text()
+    corner = CORNER_LINE.match(text)
+    temps = TEMP_LINE.findall(text)
+    if not corner or len(temps) != 1:
+        raise PlotError(f"{header}: no corner on the first line or not one .temp line")
+    try:
+        return corner.group(1), float(temps[0])
+    except ValueError:
+        raise PlotError(f"{header}: .temp {temps[0]} is not a number") from None
+
+
+def collect(run, bench):
+    # every run of one bench under a signoff output folder, by corner and temperature
+    results = {}
+    for log in sorted(Path(run).glob(f"spec/{bench}/**/command.log")):
+        key = condition(log.parent / "header.spice")
+        if key in results:
+            raise PlotError(f"{bench}: two runs at {key}")
+        results[key] = read_figures(log)
+    if not results:
+        raise PlotError(f"{run}: no runs of {bench}")
+    return results
+
+
+def fit_of(figures):
+    try:
+        table = (0.0, *(figures[f"array_{code}_ff"] * 1e-15 for code in model.KNOTS[1:]))
+        return model.Fit(t0_sense=figures["t0_sense_ns"] * 1e-9,
+                         k_sense=figures["k_sense_ps_per_ff"] * 1e3,
+                         t0_ref=figures["t0_ref_ns"] * 1e-9,
+                         k_ref=figures["k_ref_ps_per_ff"] * 1e3, table=table)
+    except KeyError as missing:
+        raise PlotError(f"model run has no figure {missing}") from None
+
+
+def beat_khz(fit, code, electrodes):
+    return np.array([1 / fit.period_ref(code) - 1 / fit.period_sense(e) for e in electrodes]) / 1e3
+
+
+def plot(run, folder, name):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = {corner: figures for (corner, _), figures in collect(run, "model").items()}
+    sense = collect(run, "sense")
+    written = []
+
+    def save(figure, axes, title, file):
+        axes.set_title(title, fontsize=9)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+        figure.tight_layout()
+        path = folder / file
+        figure.savefig(path, dpi=110)
+        pyplot.close(figure)
+        written.append(path)
+
+    # beat against electrode, model at each corner's own trim code
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
+    electrodes = np.linspace(310e-15, 350e-15, 81)
+    for corner in CORNERS:
+        if corner in models:
+            fit, code = fit_of(models[corner]), int(models[corner]["code"])
+            axes.plot(electrodes * 1e15, beat_khz(fit, code, electrodes),
+                      label=f"{corner}, code {code}")
+    axes.axvline(330, color="grey", lw=0.8, ls=":")
+    axes.set_xlabel("electrode (fF)")
+    axes.set_ylabel("beat (kHz)")
+    save(figure, axes, f"beat against electrode, model fitted on the extracted core, {name}",
+         "beat_vs_electrode.png")
+
+    # sensitivity against temperature, transistors
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        points = sorted((temp, figures["khz_per_ff"]) for (where, temp), figures in sense.items()
+                        if where == corner)
+        if points:
+            temps, values = zip(*points)
+            axes.plot(temps, values, marker="o", label=corner)
+    axes.axhline(40, color="red", lw=0.8, ls="--", label="limit")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("sensitivity (kHz/fF)")
+    save(figure, axes, f"sensitivity, extracted core, {name}", "sensitivity_vs_temperature.png")
+
+    # beat ratio against reference trim code, model
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
+    codes = np.arange(trim.CODES)
+    for corner in CORNERS:
+        if corner in models:
+            fit = fit_of(models[corner])
+            axes.plot(codes, [fit.ratio(code) for code in codes], label=corner)
+    axes.axhline(trim.TARGET, color="grey", lw=0.8, ls=":", label="target 0.04")
+    axes.set_xlabel("trim_ref code")
+    axes.set_ylabel("beat-to-reference ratio")
+    save(figure, axes, f"ratio against trim code, model fitted on the extracted core, {name}",
+         "ratio_vs_code.png")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dhacf.plots")
+    parser.add_argument("run", help="output folder of signoff run or signoff sim")
+    parser.add_argument("folder", help="where the PNG files go")
+    parser.add_argument("--name", required=True, help="the run, as the titles name it")
+    arguments = parser.parse_args(argv)
+    try:
+        for path in plot(arguments.run, arguments.folder, arguments.name):
+            print(path)
+    except (PlotError, model.ModelError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
