@@ -43,21 +43,22 @@ module dhacf_gates_tb #(
     );
 
     // beat frequency over the first gate, at ELECTRODE
+    // The first rise comes at whatever phase the rings start in, so it is skipped.
     real first_rise, last_rise;
     int rises = 0;
     int gates = 0;
 
     always @(posedge beat)
         if (gates == 0) begin
-            if (rises == 0) first_rise = $realtime;
-            last_rise = $realtime;
             rises++;
+            if (rises == 2) first_rise = $realtime;
+            last_rise = $realtime;
         end
 
     always @(posedge ref_clk)
         if (count_valid) begin
             if (gates == 0)
-                $display("beat_hz = %.9e", (rises - 1) / ((last_rise - first_rise) * 1.0e-9));
+                $display("beat_hz = %.9e", (rises - 2) / ((last_rise - first_rise) * 1.0e-9));
             $display("count = %0d", count);
             gates++;
             electrode = ELECTRODE + gates * ELECTRODE_STEP;

@@ -59,12 +59,15 @@ module dhacf_model #(
     integer seed_ref = SEED + 7919;
     real sense_rise = 0.0;
 
+    task automatic half_period(input real period, input real jitter, inout integer seed);
+        #((0.5 * period + jitter / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) / 1.0e6) * NS);
+    endtask
+
     initial begin
         sense_clk = 1'b0;
         #0.1;
         forever begin
-            #((0.5 * period_sense
-               + JITTER_SENSE / $sqrt(2.0) * $dist_normal(seed_sense, 0, 1000000) / 1.0e6) * NS);
+            half_period(period_sense, JITTER_SENSE, seed_sense);
             sense_clk = ~sense_clk;
             if (sense_clk) sense_rise = $realtime;
         end
@@ -74,8 +77,7 @@ module dhacf_model #(
         ref_clk = 1'b0;
         #0.1;
         forever begin
-            #((0.5 * period_ref
-               + JITTER_REF / $sqrt(2.0) * $dist_normal(seed_ref, 0, 1000000) / 1.0e6) * NS);
+            half_period(period_ref, JITTER_REF, seed_ref);
             ref_clk = ~ref_clk;
         end
     end
