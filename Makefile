@@ -58,10 +58,10 @@ logic:
 flow:
 	$(PYTHON) -m dhacf.flow
 
-# datasheet curves from the output folder of a signoff run, named by RUN_NAME
+# datasheet curves and tables from the output folder of a signoff run, named by RUN_NAME
 RUN ?= build/signoff/dhacf
 plots: setup
-	$(PYTHON) -m dhacf.plots $(RUN) doc --name "$(RUN_NAME)"
+	$(PYTHON) -m dhacf.plots $(RUN) doc --name "$(RUN_NAME)" --datasheet doc/datasheet.rst
 
 unit: setup $(SPICEINIT)
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests

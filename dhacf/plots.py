@@ -1,6 +1,8 @@
 import argparse
+import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -78,6 +80,111 @@ def beat_khz(fit, code, electrodes):
     return np.array([1 / fit.period_ref(code) - 1 / fit.period_sense(e) for e in electrodes]) / 1e3
 
 
+# electrical characteristics from signoff's values.csv
+
+SOURCES = {
+    "resolution": "model",
+    "model_agreement": "model against the extracted core",
+    "logic_bench": "Icarus",
+    "logic_reset": "Icarus",
+    "flow_slack_slow": "routed counter",
+    "flow_slack_fast": "routed counter",
+    "flow_violations": "routed counter",
+    "counter_power": "routed counter",
+}
+
+
+def rows_of(*configurations):
+    rows = {}
+    for path in configurations:
+        path = Path(path)
+        if not path.is_file():
+            raise PlotError(f"{path}: no such configuration")
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such table")
+    values = {}
+    with path.open(newline="") as table:
+        for line in csv.DictReader(table):
+            try:
+                name, where, value = line["row"], line["where"], float(line["value"])
+            except (KeyError, TypeError, ValueError):
+                raise PlotError(f"{path}: unreadable line {line}") from None
+            values.setdefault(name, []).append((where, value))
+    if not values:
+        raise PlotError(f"{path}: no values")
+    return values
+
+
+def limit_text(row):
+    if row.get("stretch") and "max" not in row and "min" not in row:
+        return "reported"
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value):
+    return f"{value:.3g}"
+
+
+def characteristics(values, rows):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - parameter", "     - min", "     - typ", "     - max", "     - unit",
+             "     - limit", "     - source"]
+    for name, row in rows.items():
+        if name not in values:
+            continue
+        figures = [value for _, value in values[name]]
+        typical = [value for where, value in values[name] if where.split()[0].strip(",") == "tt"]
+        lines += [f"   * - {row.get('about', name)}", f"     - {number(min(figures))}",
+                  f"     - {number(typical[0]) if len(typical) == 1 else ''}",
+                  f"     - {number(max(figures))}", f"     - {row.get('unit', '')}",
+                  f"     - {limit_text(row)}", f"     - {SOURCES.get(name, 'extracted core')}"]
+    return "\n".join(lines) + "\n"
+
+
+def array_table(fit):
+    lines = ["====  ==================", "code  capacitance (fF)", "====  =================="]
+    lines += [f"{code:<4}  {value * 1e15:.1f}" for code, value in zip(model.KNOTS, fit.table)]
+    lines.append("====  ==================")
+    return "\n".join(lines) + "\n"
+
+
+def splice(text, marker, block):
+    # the generated block between '.. NAME begin' and '.. NAME end'
+    begin, end = f".. {marker} begin\n", f".. {marker} end\n"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise PlotError(f"the datasheet has no single {marker} block")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
+
+
+def datasheet(run, sheet, name, configurations):
+    sheet = Path(sheet)
+    text = sheet.read_text()
+    values = read_values(Path(run) / "spec" / "values.csv")
+    note = f"Made by ``python3 -m dhacf.plots`` from {name}.\n\n"
+    text = splice(text, "characteristics", note + characteristics(values, rows_of(*configurations)))
+    models = {corner: figures for (corner, _), figures in collect(run, "model").items()}
+    if "tt" not in models:
+        raise PlotError("no model run at tt for the array table")
+    note = f"Made by ``python3 -m dhacf.plots`` from the model run at tt of {name}.\n\n"
+    text = splice(text, "characteristics-array", note + array_table(fit_of(models["tt"])))
+    sheet.write_text(text)
+    return sheet
+
+
 def plot(run, folder, name):
     import matplotlib
     matplotlib.use("Agg")
@@ -146,10 +253,14 @@ def main(argv=None):
     parser.add_argument("run", help="output folder of signoff run or signoff sim")
     parser.add_argument("folder", help="where the PNG files go")
     parser.add_argument("--name", required=True, help="the run, as the titles name it")
+    parser.add_argument("--datasheet", help="datasheet whose generated blocks are renewed")
     arguments = parser.parse_args(argv)
     try:
         for path in plot(arguments.run, arguments.folder, arguments.name):
             print(path)
+        if arguments.datasheet:
+            print(datasheet(arguments.run, arguments.datasheet, arguments.name,
+                            ["signoff/dhacf.limits.toml", "signoff/dhacf.toml"]))
     except (PlotError, model.ModelError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -70,3 +70,45 @@ def test_fit_of_refuses_a_missing_figure():
         plots.fit_of({"t0_sense_ns": 9, "k_sense_ps_per_ff": 22, "t0_ref_ns": 8,
                       "k_ref_ps_per_ff": 24, "array_32_ff": 64, "array_64_ff": 128,
                       "array_127_ff": 191})
+
+
+VALUES = ("row,where,value,unit,netlist\n"
+          "power,tt,0.141,mW,schematic\n"
+          "sensitivity,slow -40 C,50.2,kHz/fF,schematic\n"
+          "sensitivity,tt -40 C,66.0,kHz/fF,schematic\n"
+          "sensitivity,fast 125 C,75.8,kHz/fF,schematic\n")
+ROWS = {"power": {"about": "supply power", "unit": "mW", "max": 0.3},
+        "sensitivity": {"about": "beat change per fF", "unit": "kHz/fF", "min": 40},
+        "resolution": {"about": "3-sigma resolution", "unit": "aF", "max": 200}}
+
+
+def test_characteristics_min_typical_max(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    table = plots.characteristics(plots.read_values(tmp_path / "values.csv"), ROWS)
+    block = table.split("* - beat change per fF")[1].splitlines()
+    assert [line.strip() for line in block[1:7]] == [
+        "- 50.2", "- 66", "- 75.8", "- kHz/fF", "- at least 40", "- extracted core"]
+    # a row with no value is left out
+    assert "3-sigma resolution" not in table
+
+
+@pytest.mark.parametrize("text", ["row,where,value\n", "row,where,value\npower,tt,lots\n"])
+def test_read_values_refuses(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_values(tmp_path / "values.csv")
+
+
+def test_splice_replaces_one_block():
+    text = "intro\n.. table begin\nold\n.. table end\nrest\n"
+    assert plots.splice(text, "table", "new\n") == "intro\n.. table begin\n\nnew\n\n.. table end\nrest\n"
+    with pytest.raises(plots.PlotError):
+        plots.splice(text + ".. table begin\n", "table", "new\n")
+    with pytest.raises(plots.PlotError):
+        plots.splice("intro\n", "table", "new\n")
+
+
+def test_array_table():
+    fit = model.Fit(9e-9, 22e3, 8e-9, 24e3, (0.0, 49e-15, 96.9e-15, 134.4e-15, 170.5e-15))
+    table = plots.array_table(fit)
+    assert "64    96.9" in table and "127   170.5" in table
