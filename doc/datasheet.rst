@@ -160,7 +160,7 @@ Layout
 
 .. image:: ro_pair_layout.png
 
-ro_pair is 157.4 x 61.4 um (9657 um²), DRC clean in the kit's deck and matched
+ro_pair is 161.0 x 61.4 um (9878 um²), DRC clean in the kit's deck and matched
 by LVS (``signoff run signoff/ro_pair.toml``). The rings sit in the middle with
 their four tap buffers, each ring's trim array on its outer side, and c_ref's
 two halves beside the reference array. Ports are labels on metal at the

@@ -259,6 +259,43 @@ the narrower node exit of the second array the Metal5 bottom plates of the two
 c_ref halves came 0.04 um apart (M5.b). The ring was moved 0.2 um further out,
 and the two bottom plates are joined under the node strip.
 
+Phase overlap in the tap buffer
+-------------------------------
+
+The tap buffer took out through one inverter from a and out_b through two, so
+out_b lagged by one gate delay and the mixer's two phases overlapped on every
+edge. A scratch deck of one tap buffer on the schematic, driven by a 56 MHz
+pulse with 150 ps edges and loaded by the gates of one mixer, gave the skew at
+the vdd/2 crossings below (out minus out_b, so a negative skew means out
+leads). It was run at tt, at ss with 1.08 V and -40 C, and at ff with 1.32 V and
+125 C.
+
+=====================================  ===============  ===============  ===============
+out path                               tt, rise/fall    ss, rise/fall    ff, rise/fall
+=====================================  ===============  ===============  ===============
+one inverter (first cut)               -60.6 / -59.2    -97.2 / -96.9    -44.3 / -40.6
+gate 0.5/1 um, inverter                -15.5 / -14.6    -10.8 / -22.6    -15.3 / -13.6
+gate 0.4/0.8 um, inverter              -7.7 / -6.1      3.7 / -7.2       -9.8 / -8.4
+gate 0.35/0.7 um, inverter             -2.9 / -0.7      12.4 / 2.8       -6.4 / -5.0
+gate 0.3/0.6 um, inverter              2.5 / 5.8        22.0 / 15.0      -2.4 / -0.9
+=====================================  ===============  ===============  ===============
+
+out now passes an always-on transmission gate (xn5, xp5) where out_b passes the
+split inverter, so both phases are two stages from a. The gate is smaller than
+the split inverter, because it also hands the out driver's gate capacitance
+back to a, which slows both paths. At 0.35/0.7 um the skew stays within 12.4 ps
+at every corner of the deck, sf and fs included. The buffer became 8.4 um wide
+against 6.6 um, because the gate's Metal2 ties to vdd and vss run beside its
+column, and the block grew by 3.6 um.
+
+On the extracted core, in a scratch copy of the ref_ring bench at tt with the
+mixer on the four phases, the mean skew over four cycles went from -102 / -121 ps
+to -5 / -19 ps on ref and from -93 / -127 ps to 1 / -23 ps on sense (rise /
+fall). The chain at typical (``signoff sim`` of the chain bench on the extracted
+core) gave 56.13 MHz for f_ref, 53.93 MHz for f_s, 0.142 mW and a beat error of
+0.0099%, against 56.10 MHz, 53.91 MHz, 0.141 mW and 0.010% in the last CI run
+before the change. Neither scratch deck was kept.
+
 Model of the trim array as fixed bit weights
 --------------------------------------------
 

@@ -80,7 +80,7 @@ ro_pair is drawn by `layout/ro_pair.tcl`, one Magic script that places the
 kit's generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and draws every
 wire. `make layout` writes `build/layout/ro_pair.gds` and adds the EXTBlock
 marker that Magic leaves off rppd (`layout/gds_markers.py`). The block is
-157.4 x 61.4 um, 9657 um^2.
+161.0 x 61.4 um, 9878 um^2.
 
 ![ro_pair as drawn](doc/ro_pair_layout.png)
 
