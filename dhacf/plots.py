@@ -137,10 +137,31 @@ def number(value):
     return f"{value:.3g}"
 
 
+def status(row, figures):
+    if "min" not in row and "max" not in row:
+        return "reported"
+    met = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+              for value in figures)
+    if row.get("stretch"):
+        return "met" if met else "missed, stretch"
+    return "met" if met else "open"
+
+
+def where_text(places):
+    corners = []
+    for where in places:
+        corner = where.split()[0].strip(",")
+        if corner not in corners:
+            corners.append(corner)
+    samples = sum("sample" in where for where in places)
+    text = ", ".join(corners)
+    return f"{text}, {samples} samples" if samples else text
+
+
 def characteristics(values, rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - parameter", "     - min", "     - typ", "     - max", "     - unit",
-             "     - limit", "     - source"]
+             "     - limit", "     - status", "     - corners", "     - source"]
     for name, row in rows.items():
         if name not in values:
             continue
@@ -149,7 +170,39 @@ def characteristics(values, rows):
         lines += [f"   * - {row.get('about', name)}", f"     - {number(min(figures))}",
                   f"     - {number(typical[0]) if len(typical) == 1 else ''}",
                   f"     - {number(max(figures))}", f"     - {row.get('unit', '')}",
-                  f"     - {limit_text(row)}", f"     - {SOURCES.get(name, 'extracted core')}"]
+                  f"     - {limit_text(row)}", f"     - {status(row, figures)}",
+                  f"     - {where_text([where for where, _ in values[name]])}",
+                  f"     - {SOURCES.get(name, 'extracted core')}"]
+    return "\n".join(lines) + "\n"
+
+
+# figures of the model bench that no row judges
+MODEL_FIGURES = {
+    "code": ("trim_ref code that the model picks", ""),
+    "f_ref_mhz": ("reference frequency at that code, transistors", "MHz"),
+    "beat_transistor_khz": ("beat at that code, transistors", "kHz"),
+    "beat_model_khz": ("beat at that code, model", "kHz"),
+    "sensitivity_khz_per_ff": ("sensitivity at 330 fF, model", "kHz/fF"),
+    "k_sense_ps_per_ff": ("sensing period slope k", "ps/fF"),
+    "jitter_sense_ps": ("period jitter, sensing ring, estimate", "ps rms"),
+    "jitter_ref_ps": ("period jitter, reference ring, estimate", "ps rms"),
+    "phase_noise_ref_dbc_1mhz": ("reference phase noise at 1 MHz, estimate", "dBc/Hz"),
+    "upper_trip_v": ("stage-1 upper trip point", "V"),
+    "lower_trip_v": ("stage-1 lower trip point", "V"),
+}
+
+
+def model_figures(models):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - figure", "     - unit", *[f"     - {corner}" for corner in CORNERS]]
+    for name, (about, unit) in MODEL_FIGURES.items():
+        cells = []
+        for corner in CORNERS:
+            value = models.get(corner, {}).get(name)
+            cells.append("" if value is None else number(value))
+        if all(cell == "" for cell in cells):
+            raise PlotError(f"no model run printed {name}")
+        lines += [f"   * - {about}", f"     - {unit}", *[f"     - {cell}" for cell in cells]]
     return "\n".join(lines) + "\n"
 
 
@@ -177,6 +230,8 @@ def datasheet(run, sheet, name, configurations):
     note = f"Made by ``python3 -m dhacf.plots`` from {name}.\n\n"
     text = splice(text, "characteristics", note + characteristics(values, rows_of(*configurations)))
     models = {corner: figures for (corner, _), figures in collect(run, "model").items()}
+    note = f"Made by ``python3 -m dhacf.plots`` from the model runs of {name}.\n\n"
+    text = splice(text, "characteristics-model", note + model_figures(models))
     if "tt" not in models:
         raise PlotError("no model run at tt for the array table")
     note = f"Made by ``python3 -m dhacf.plots`` from the model run at tt of {name}.\n\n"
@@ -217,7 +272,7 @@ def plot(run, folder, name):
     axes.axvline(330, color="grey", lw=0.8, ls=":")
     axes.set_xlabel("electrode (fF)")
     axes.set_ylabel("beat (kHz)")
-    save(figure, axes, f"beat against electrode, model fitted on the extracted core, {name}",
+    save(figure, axes, f"beat against electrode, model fitted on the extracted core\n{name}",
          "beat_vs_electrode.png")
 
     # sensitivity against temperature, transistors
@@ -231,7 +286,7 @@ def plot(run, folder, name):
     axes.axhline(40, color="red", lw=0.8, ls="--", label="limit")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("sensitivity (kHz/fF)")
-    save(figure, axes, f"sensitivity, extracted core, {name}", "sensitivity_vs_temperature.png")
+    save(figure, axes, f"sensitivity, extracted core\n{name}", "sensitivity_vs_temperature.png")
 
     # beat ratio against reference trim code, model
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
@@ -243,7 +298,7 @@ def plot(run, folder, name):
     axes.axhline(trim.TARGET, color="grey", lw=0.8, ls=":", label="target 0.04")
     axes.set_xlabel("trim_ref code")
     axes.set_ylabel("beat-to-reference ratio")
-    save(figure, axes, f"ratio against trim code, model fitted on the extracted core, {name}",
+    save(figure, axes, f"ratio against trim code, model fitted on the extracted core\n{name}",
          "ratio_vs_code.png")
     return written
 

@@ -131,6 +131,13 @@ each row runs at.
 
 .. characteristics end
 
+The model bench prints more figures at each corner, fitted on the extracted
+core and checked against a transistor run at the code that the model picks.
+
+.. characteristics-model begin
+
+.. characteristics-model end
+
 The jitter and phase noise are estimates. ngspice has no periodic noise
 analysis, so the model takes stage 1's own noise from ``.noise`` on the
 schematic stage biased at each trip point with the loop opened, adds the

@@ -86,8 +86,9 @@ def test_characteristics_min_typical_max(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES)
     table = plots.characteristics(plots.read_values(tmp_path / "values.csv"), ROWS)
     block = table.split("* - beat change per fF")[1].splitlines()
-    assert [line.strip() for line in block[1:7]] == [
-        "- 50.2", "- 66", "- 75.8", "- kHz/fF", "- at least 40", "- extracted core"]
+    assert [line.strip() for line in block[1:9]] == [
+        "- 50.2", "- 66", "- 75.8", "- kHz/fF", "- at least 40", "- met", "- slow, tt, fast",
+        "- extracted core"]
     # a row with no value is left out
     assert "3-sigma resolution" not in table
 
@@ -112,3 +113,25 @@ def test_array_table():
     fit = model.Fit(9e-9, 22e3, 8e-9, 24e3, (0.0, 49e-15, 96.9e-15, 134.4e-15, 170.5e-15))
     table = plots.array_table(fit)
     assert "64    96.9" in table and "127   170.5" in table
+
+
+@pytest.mark.parametrize("row, figures, expected", [
+    ({"max": 3}, [1.0, 2.9], "met"),
+    ({"max": 3}, [2.9, 3.1], "open"),
+    ({"min": 40}, [41.0, 39.0], "open"),
+    ({"max": 5, "stretch": True}, [9.0], "missed, stretch"),
+    ({"stretch": True}, [9.0], "reported"),
+])
+def test_status(row, figures, expected):
+    assert plots.status(row, figures) == expected
+
+
+def test_where_text():
+    assert plots.where_text(["tt temp=-40", "tt temp=125", "slow temp=-40"]) == "tt, slow"
+    assert plots.where_text(["slow sample 1", "slow sample 2", "fast sample 1"]) == \
+        "slow, fast, 3 samples"
+
+
+def test_model_figures_needs_each_figure():
+    with pytest.raises(plots.PlotError, match="code"):
+        plots.model_figures({"tt": {"f_ref_mhz": 56.1}})

@@ -135,8 +135,10 @@ configuration in `signoff/`, and the pending list):
     make test
 
 Both install the Python packages that the project imports (numpy, pytest,
-klayout). The project needs `signoff`, the project's sign-off tool, besides
-ngspice 45, Magic and the ihp-sg13g2 kit under `PDK_ROOT`. Only `SIGNOFF PASS`,
+klayout, matplotlib). The project needs `signoff`, the project's sign-off tool,
+besides ngspice 45, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD and
+OpenSTA, the stock OpenROAD flow under `FLOW_HOME` and the ihp-sg13g2 kit under
+`PDK_ROOT`. Only `SIGNOFF PASS`,
 the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list. The layout is built from its script before
 `signoff run`, so no GDS is kept in the project.
@@ -147,7 +149,12 @@ failing item is on the pending list. The layout is built from its script before
 | `picture` | `doc/ro_pair_layout.png` from that GDS |
 | `wiring` | extraction of ro_pair and the wiring capacitance of both loaded nodes |
 | `chain` | the chain bench at typical |
-| `unit` | the pytest tests of the measurements, the bench decks and the trim procedure |
+| `model` | the model bench at typical: fit on the extracted core, beat against the transistors, resolution |
+| `logic` | the self-checking bench of dhacf_counter around the model and the reset test in Icarus, printing failures and unknown outputs |
+| `flow` | dhacf_counter through the stock OpenROAD flow on ihp-sg13g2 into `build/flow`, then OpenSTA at the slow and fast library corners, the routing violations and the power at typical |
+| `plots` | the datasheet's curves and tables from a signoff output folder (`RUN`, named by `RUN_NAME`) |
+| `ripple_steps` | the ripple bench at five trim codes about the trimmed one, typical, outside CI |
+| `unit` | the pytest tests of the measurements, the bench decks, the trim procedure, the model, the logic and flow parsers and the plots |
 | `signoff` | `signoff run` on each configuration |
 | `pending` | prints `signoff/pending` |
 | `test` | `unit`, `signoff` and `pending` |
@@ -188,6 +195,8 @@ about 90 s. The overrun is on the pending list.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's reference manual, with pins, trim codes,
+  counter timing, electrical characteristics and curves.
 - `doc/design_review.rst`: the findings of the design reviews and the runs that
   cover them.
 - `doc/failures.rst`: design failures, with cause and fix.
