@@ -75,7 +75,33 @@ over code 0, as the model fitted it on the extracted core.
 
 .. characteristics-array begin
 
+Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at 2f0246d.
+
+====  ==================
+code  capacitance (fF)
+====  ==================
+0     0.0
+32    49.2
+64    97.2
+96    134.7
+127   171.0
+====  ==================
+
 .. characteristics-array end
+
+The trim procedure picked these reference codes in the CI run of ``.ci/run``
+at 2f0246d, on the extracted core. The nominal code is the chain bench's, and
+the range is the trim bench's over 10 fixed-seed mismatch samples.
+
+======  ============  =====================
+corner  nominal code  mismatch samples
+======  ============  =====================
+tt      61
+slow    43            35 to 54
+fast    87            76 to 100
+xff     44
+xss     87
+======  ============  =====================
 
 Operation
 ---------
@@ -84,8 +110,8 @@ After power-up both rings start by themselves (the startup row). The reference
 array is set by the trim procedure below, and ``gate_cycles`` is set to the
 reference frequency times 1 ms. While ``rst_n`` is low every output of the
 counter is 0. After ``rst_n`` rises, a two-flop synchroniser releases the
-counter, and the first gate, which only opens the counting, ends after two or
-three cycles. From then on gates of exactly ``gate_cycles`` cycles follow back
+counter, and a short first gate, which only opens the counting and gives no
+count, ends once the beat synchroniser holds real samples. From then on gates of exactly ``gate_cycles`` cycles follow back
 to back, and at the end of each gate ``count`` is loaded and ``count_valid`` is
 high for one cycle, ``gate_cycles`` + 5 cycles after release for the first one.
 A beat rise is counted in the gate in which its synchronised sample arrives,
@@ -129,12 +155,288 @@ each row runs at.
 
 .. characteristics begin
 
+Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 2f0246d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - status
+     - corners
+     - source
+   * - beat at the Schmitt output against f_ref - f_s, trimmed, 330 fF electrode
+     - 0.00989
+     - 0.00989
+     - 0.00989
+     - %
+     - at most 1
+     - met
+     - tt
+     - extracted core
+   * - beat at the Schmitt output against f_ref - f_s, trimmed, 330 fF electrode
+     - 0.00989
+     - 0.00989
+     - 0.204
+     - %
+     - at most 1
+     - met
+     - tt, slow, fast, xff, xss
+     - extracted core
+   * - both rings swing rail to rail, from the start of a 1 us supply ramp
+     - 0.891
+     - 0.907
+     - 0.935
+     - us
+     - at most 2
+     - met
+     - tt, slow, fast, xff, xss
+     - extracted core
+   * - beat change for a 4 fF step on the sensing electrode, trimmed
+     - 48
+     - 
+     - 84.9
+     - kHz/fF
+     - at least 40
+     - met
+     - tt, slow, fast, xff, xss
+     - extracted core
+   * - beat-to-reference ratio moves from 1.08 to 1.32 V
+     - 1.35
+     - 1.37
+     - 1.76
+     - %
+     - at most 3
+     - met
+     - tt, slow, fast, xff, xss
+     - extracted core
+   * - beat shift with 50 mV square ripple at 20 MHz on the supply
+     - 0.475
+     - 0.475
+     - 0.475
+     - %
+     - at most 5
+     - met
+     - tt
+     - extracted core
+   * - residual after trim, electrode-equivalent, fixed-seed mismatch
+     - 0.0356
+     - 
+     - 0.945
+     - fF
+     - at most 1
+     - met
+     - slow, fast, 20 samples
+     - extracted core
+   * - offset before trim, electrode-equivalent, reported
+     - 14
+     - 
+     - 51.1
+     - fF
+     - reported
+     - reported
+     - slow, fast, 20 samples
+     - extracted core
+   * - 3-sigma resolution over the 1 ms gate, quantization included, model
+     - 15.6
+     - 20
+     - 25.1
+     - aF
+     - at most 200
+     - met
+     - tt, slow, fast, xff, xss
+     - model
+   * - supply power of the whole chain, trimmed
+     - 0.142
+     - 0.142
+     - 0.142
+     - mW
+     - at most 0.3
+     - met
+     - tt
+     - extracted core
+   * - model beat frequency against the transistors at the same corner
+     - 0.0052
+     - 0.0052
+     - 0.237
+     - %
+     - at most 3
+     - met
+     - tt, slow, fast, xff, xss
+     - model against the extracted core
+   * - self-checking bench of divider and beat counter around the model
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - met
+     - tt
+     - Icarus
+   * - outputs that are unknown after reset
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - met
+     - tt
+     - Icarus
+   * - worst setup or hold slack, routed, slow library corner
+     - 0.34
+     - 0.34
+     - 0.34
+     - ns
+     - at least 0
+     - met
+     - tt
+     - routed counter
+   * - worst setup or hold slack, routed, fast library corner
+     - 0.11
+     - 0.11
+     - 0.11
+     - ns
+     - at least 0
+     - met
+     - tt
+     - routed counter
+   * - detailed-routing violations and unrouted nets
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - met
+     - tt
+     - routed counter
+   * - beat-to-reference ratio moves from -40 to 125 C
+     - 8.03
+     - 8.89
+     - 9.68
+     - %
+     - at most 5 (stretch)
+     - missed, stretch
+     - tt, slow, fast, xff, xss
+     - extracted core
+   * - supply_ratio on fixed-seed mismatch samples, each trimmed at its own corner
+     - 0.191
+     - 
+     - 3.64
+     - %
+     - at most 3
+     - open
+     - slow, fast, 10 samples
+     - extracted core
+   * - dhacf_counter as routed, typical library, 56.1 MHz reference, 2.2 MHz beat, activity from a simulated 1 ms gate
+     - 0.068
+     - 0.068
+     - 0.068
+     - mW
+     - reported
+     - reported
+     - tt
+     - routed counter
+
 .. characteristics end
 
 The model bench prints more figures at each corner, fitted on the extracted
 core and checked against a transistor run at the code that the model picks.
 
 .. characteristics-model begin
+
+Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 2f0246d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt
+     - slow
+     - fast
+     - xff
+     - xss
+   * - trim_ref code that the model picks
+     - 
+     - 61
+     - 43
+     - 87
+     - 44
+     - 87
+   * - reference frequency at that code, transistors
+     - MHz
+     - 56.2
+     - 43.1
+     - 67.8
+     - 58
+     - 53.1
+   * - beat at that code, transistors
+     - kHz
+     - 2.2e+03
+     - 1.75e+03
+     - 2.69e+03
+     - 2.28e+03
+     - 2.1e+03
+   * - beat at that code, model
+     - kHz
+     - 2.2e+03
+     - 1.75e+03
+     - 2.69e+03
+     - 2.28e+03
+     - 2.11e+03
+   * - sensitivity at 330 fF, model
+     - kHz/fF
+     - 64.8
+     - 50.9
+     - 75.7
+     - 68.3
+     - 58.5
+   * - sensing period slope k
+     - ps/fF
+     - 22.2
+     - 29.7
+     - 17.9
+     - 22
+     - 22.5
+   * - period jitter, sensing ring, estimate
+     - ps rms
+     - 2.17
+     - 2.15
+     - 3.03
+     - 1.99
+     - 2.58
+   * - period jitter, reference ring, estimate
+     - ps rms
+     - 2.11
+     - 2.15
+     - 2.79
+     - 2
+     - 2.41
+   * - reference phase noise at 1 MHz, estimate
+     - dBc/Hz
+     - -121
+     - -125
+     - -116
+     - -122
+     - -120
+   * - stage-1 upper trip point
+     - V
+     - 0.766
+     - 0.711
+     - 0.811
+     - 0.846
+     - 0.683
+   * - stage-1 lower trip point
+     - V
+     - 0.318
+     - 0.296
+     - 0.346
+     - 0.342
+     - 0.294
 
 .. characteristics-model end
 

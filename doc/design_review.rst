@@ -64,9 +64,10 @@ The source is the Design review of the dhacf plan, table of findings.
        not fit in 18 bits.
      - a logic-bench case at 140 MHz; a trim-procedure test with a value
        that is too large
-     - The trim-procedure test runs in the unit tests. The logic is not
-       built, so the logic-bench case has not been run. The fastest f_ref
-       is now 70.1 MHz (CI sense at fast, -40 C).
+     - The trim-procedure test runs in the unit tests. The logic bench's
+       case at 140 MHz with gate_cycles = 140,000 ran in CI and its gate
+       lasted 1 ms to one cycle (logic_bench, 0 failures). The fastest
+       f_ref is 70.1 MHz (CI sense at fast, -40 C).
    * - DR4
      - Chain function at the crossings of transistor and passive corners.
      - Exclusive-NOR mixer of two transmission gates, three rhigh and
@@ -170,8 +171,9 @@ the review of the Schmitt-first ring, the margin targets and the layout plan.
        same gate area. Chain target 0.2 mW, counter budget 0.08 mW.
      - the power row on the chain; the flow's power report at typical; a
        goal bounding their sum
-     - CI chain at tt: 0.143 mW. The counter is not built, so its share and
-       the goal over both wait for the flow.
+     - CI chain at tt: 0.142 mW. The routed counter draws 0.068 mW at the
+       typical library (flow bench), and the goal over both gives
+       0.210 mW (limit 0.3 mW).
    * - DR10
      - The flat extracted ro_pair defines no tap_buffer, so the two clock
        buffers in dhacf would stop the chain, ripple and start decks.
@@ -397,3 +399,39 @@ that drew the core (2476 s), unless another run is named.
      - CI supply, 5 samples at slow and at fast
      - At most 7.14% at slow and 8.58% at fast against 3%. The row stays
        open.
+
+The model, the counter and the flow
+-----------------------------------
+
+The figures below are from the CI run of ``.ci/run`` on a clean clone at
+2f0246d (2541 s), which also carries the matched phase split of the tap buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - id
+     - run
+     - outcome
+   * - DR3
+     - CI logic bench, the case at 140 MHz with gate_cycles = 140,000
+     - The gate lasted 1 ms to one cycle and every count matched the ratio.
+       The planted logic fault, a gate one cycle too long, failed 79 checks.
+   * - DR8
+     - ``make ripple_steps`` at typical
+     - See the pending list until the run is recorded here.
+   * - DR9
+     - CI chain power and the flow's power at typical; the goal over both
+     - Chain 0.142 mW, counter 0.068 mW with its activity from a simulated
+       1 ms gate, sum 0.210 mW (limit 0.3 mW). Nine flops see every edge of
+       ref_clk, and the clock tree uses the smallest buffer, because the
+       flow's default gave 0.082 mW.
+   * - DR12
+     - CI wall time
+     - 2541 s against a budget of 25 minutes. The model bench, the logic
+       bench, the flow and two more planted faults were added, and the
+       overrun stands on the pending list.
+   * - case 1
+     - CI supply, 5 samples at slow and at fast
+     - 3.64% at slow and 3.08% at fast against 3%, down from 7.14% and
+       8.58% once the tap buffer's phases were matched. The row stays open.

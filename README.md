@@ -32,44 +32,51 @@ tap, and the production trim procedure measures both rings there.
 
 ## Results
 
-Every row below was simulated on the extracted core: ro_pair as drawn and
-extracted with its wiring capacitance, and the mixer, low-pass and Schmitt
+Every analog row below was simulated on the extracted core: ro_pair as drawn
+and extracted with its wiring capacitance, and the mixer, low-pass and Schmitt
 trigger as schematics with estimated wire loads. Each condition is trimmed
 first, with a 330 fF electrode. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives), with
 the crossings xff (ff, 1.32 V, -40 C, wcs) and xss (ss, 1.08 V, 125 C, bcs) as
-corners of the configuration too. Each cell gives the extracted figure from
-the CI run of `.ci/run` on a clean clone at the commit that drew the core
-(`signoff run signoff/dhacf.toml`), and in parentheses the schematic figure
-from the CI run at the commit before it, whose ro_pair had estimated wire
-loads. Column xfl (ff, 1.08 V, 125 C, bcs) comes from `make crossings`, which
-CI does not run, on the extracted core and, in parentheses, on that schematic. signoff's own table marks these runs "schematic", because part of the
-chain is. The cells.spice of each run holds the extracted ro_pair. Nothing
-here is from the model.
+corners of the configuration too. Every figure comes from the CI run of
+`.ci/run` on a clean clone at 2f0246d (`signoff run signoff/dhacf.toml`).
+signoff's own table marks the analog runs "schematic", because part of the
+chain is; the cells.spice of each run holds the extracted ro_pair. The model
+rows come from the real-number model fitted at each corner on the extracted
+core, the logic rows from Icarus and the flow rows from the stock OpenROAD flow.
+The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and
+max.
 
-| row | limit | tt | slow | fast | xff | xss | xfl |
-|---|---|---|---|---|---|---|---|
-| function: beat error, two edges per beat | 1% | 0.010% (0.016%) | 0.045% (0.005%) | 0.230% (0.165%) | 0.004% (0.004%) | 0.046% (0.018%) | 0.202% (0.011%) |
-| startup | 2 us | 0.91 (0.91) us | 0.89 (0.89) us | 0.92 (0.92) us | 0.91 (0.91) us | 0.93 (0.93) us | 0.93 (0.93) us |
-| sensitivity at -40 C / 125 C, kHz/fF | 40 | 66.0 / 60.5 (65.4 / 60.3) | 50.2 / 48.0 (49.8 / 47.2) | 84.5 / 75.8 (84.7 / 75.5) | 69.9 / 61.8 (65.7 / 60.7) | 62.5 / 58.6 (63.5 / 59.2) | 72.9 / 68.0 (72.3 / 67.3) |
-| supply_ratio, 1.08 to 1.32 V | 3% | 1.47% (1.36%) | 1.67% (1.61%) | 1.77% (1.51%) | 1.24% (1.64%) | 1.56% (1.29%) | 2.51% (2.34%) |
-| supply_ratio_mismatch, 5 samples (open) | 3% | | 7.14% (6.96%) | 8.58% (4.73%) | | | |
-| ripple, 50 mV at 20 MHz | 5% | 0.63% (0.53%) | | | | | |
-| trim_residual, 10 samples | 1 fF | | 0.74 (0.69) fF | 0.57 (0.55) fF | | | |
-| trim_offset, 10 samples (reported) | | | 53.6 (52.4) fF | 31.2 (39.5) fF | | | |
-| power | 0.3 mW | 0.141 (0.143) mW | | | | | 0.135 (0.137) mW |
-| temperature_ratio, -40 to 125 C (stretch) | 5% | 8.9% (9.0%) | 9.7% (9.5%) | 7.9% (7.8%) | 8.0% (8.2%) | 9.1% (8.8%) | |
+| row | limit | tt | slow | fast | xff | xss |
+|---|---|---|---|---|---|---|
+| function: beat error, two edges per beat | 1% | 0.010% | 0.043% | 0.204% | 0.011% | 0.059% |
+| startup | 2 us | 0.91 us | 0.89 us | 0.92 us | 0.91 us | 0.93 us |
+| sensitivity at -40 C / 125 C, kHz/fF | 40 | 64.7 / 61.4 | 50.5 / 48.0 | 84.9 / 76.8 | 68.4 / 62.9 | 62.6 / 58.6 |
+| supply_ratio, 1.08 to 1.32 V | 3% | 1.37% | 1.76% | 1.60% | 1.35% | 1.52% |
+| supply_ratio_mismatch, 5 samples (open) | 3% | | 3.64% | 3.08% | | |
+| ripple, 50 mV at 20 MHz | 5% | 0.48% | | | | |
+| trim_residual, 10 samples | 1 fF | | 0.94 fF | 0.59 fF | | |
+| trim_offset, 10 samples (reported) | | | 51.1 fF | 38.5 fF | | |
+| power, chain | 0.3 mW | 0.142 mW | | | | |
+| resolution, 3 sigma, model | 200 aF | 20.0 aF | 25.1 aF | 15.6 aF | 17.3 aF | 22.2 aF |
+| model_agreement, beat of model against transistors | 3% | 0.005% | 0.090% | 0.136% | 0.198% | 0.237% |
+| logic_bench failures / logic_reset unknown outputs | 0 | 0 / 0 | | | | |
+| flow slack at the slow / fast library corner | 0 ns | 0.340 / 0.110 ns | | | | |
+| flow violations | 0 | 0 | | | | |
+| counter power, routed, typical library (reported) | | 0.068 mW | | | | |
+| goal: chain and counter power | 0.3 mW | 0.210 mW | | | | |
+| temperature_ratio, -40 to 125 C (stretch) | 5% | 8.9% | 9.7% | 8.1% | 8.0% | 9.0% |
 
-On the extracted core at typical the chain runs at f_ref 56.10 MHz and f_s
-53.91 MHz with a beat of 2196 kHz (trim code 61). The fastest reference is
-70.1 MHz, at fast and -40 C. The trim codes chosen over the mismatch samples
-lie between 34 and 48 at slow and between 75 and 93 at fast, with steps of
-1.67 to 1.90 fF and 1.06 to 1.18 fF of electrode. The step at slow is above
-the 1.6 fF that the trim budget set, and the residual still stays at
-0.74 fF. The chain draws 0.141 mW at typical, which leaves 0.159 mW of the
-0.3 mW limit for the counter. The supply ratio at xfl, 2.51%, is above the
-2.4% that the schematic was held to and below the 3% limit. The model, the
-logic and the flow rows have no figure yet.
+At typical the chain runs at f_ref 56.13 MHz and f_s 53.93 MHz with a beat of
+2197 kHz (trim code 61). The fastest reference is 70.1 MHz, at fast and -40 C.
+The trim codes chosen over the mismatch samples lie between 35 and 54 at slow
+and between 76 and 100 at fast, with steps of 1.65 to 1.88 fF and 1.03 to
+1.16 fF of electrode. The step at slow is above the 1.6 fF that the trim budget
+set, and the residual reaches 0.94 fF. The matched phase split of the tap buffer
+(Design failures, phase overlap in the tap buffer) brought the supply ratio
+under mismatch from 7.14% at slow and 8.58% at fast down to 3.64% and 3.08%,
+still above 3%. The model's estimate of period jitter is 2.0 to 3.0 ps rms, so
+the resolution is set by the count's quantization.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with
 the figure and the reason, and are printed by every CI run.
@@ -108,9 +115,9 @@ buffers have n-wells of their own on vdd.
 | vss | Metal1 | rail along the bottom edge |
 
 `signoff run signoff/ro_pair.toml` passes (SIGNOFF PASS in the CI run above).
-The kit's KLayout deck finds no error, LVS matches 568 devices and 24 ports,
-and the reference ring with both arrays at mid-code runs at 55.8 MHz at tt,
-41.3 MHz at slow, 69.8 MHz at fast, 55.5 MHz at xff and 54.6 MHz at xss
+The kit's KLayout deck finds no error, LVS matches 576 devices and 24 ports,
+and the reference ring with both arrays at mid-code runs at 55.9 MHz at tt,
+41.3 MHz at slow, 69.8 MHz at fast, 55.6 MHz at xff and 54.6 MHz at xss
 (limit above 20 MHz). Its planted fault, one bit-5 unit entered as bit 4 in
 the bit table, is caught by LVS.
 
@@ -186,12 +193,16 @@ eight runs sharing the cores (577 s for 3.0 us at typical), and 162 s per
 microsecond in a `signoff sim` at typical with fewer runs beside it (first cut
 of the trim array).
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 2476 s on
-8 cores with the extracted core, and 2300 s with the same figures in a second
-run on the commit that recorded them, against 1494 s on the schematic and a budget
-of 25 minutes. Nearly all of it is `signoff run signoff/dhacf.toml` (2248 s of
-rows and 142 s of the planted fault). `signoff run signoff/ro_pair.toml` takes
-about 90 s. The overrun is on the pending list.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 2541 s on
+8 cores at 2f0246d, with the extracted core, the model, the logic and the
+flow, against 2476 s and 2300 s for the extracted core alone, 1494 s on the
+schematic and a budget of 25 minutes. Nearly all of it is
+`signoff run signoff/dhacf.toml` (2213 s of rows and 267 s for the three
+planted faults, one of which draws and extracts the core again).
+`signoff run signoff/ro_pair.toml` takes about 60 s. The model bench runs six
+pair runs and two `.noise` runs in parallel at each corner, then one check run
+and 20 gates of the model in Icarus. The flow takes about 90 s on two threads.
+The overrun is on the pending list.
 
 ## Documents
 
