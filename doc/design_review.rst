@@ -418,8 +418,13 @@ The figures below are from the CI run of ``.ci/run`` on a clean clone at
      - The gate lasted 1 ms to one cycle and every count matched the ratio.
        The planted logic fault, a gate one cycle too long, failed 79 checks.
    * - DR8
-     - ``make ripple_steps`` at typical
-     - See the pending list until the run is recorded here.
+     - ``make ripple_steps`` at typical on the same tree (outside CI, about
+       40 minutes)
+     - Beat shift under 50 mV of ripple at 20 MHz, with f_ref moved by the
+       trim code: 1.31% at code 45 (57.86 MHz), 1.90% at code 53
+       (56.99 MHz), 0.48% at code 61 (56.13 MHz), 0.51% at code 69
+       (55.40 MHz) and 0.79% at code 77 (54.76 MHz), all within the 5%
+       limit, with f_s at 53.93 MHz.
    * - DR9
      - CI chain power and the flow's power at typical; the goal over both
      - Chain 0.142 mW, counter 0.068 mW with its activity from a simulated

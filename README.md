@@ -76,7 +76,10 @@ set, and the residual reaches 0.94 fF. The matched phase split of the tap buffer
 (Design failures, phase overlap in the tap buffer) brought the supply ratio
 under mismatch from 7.14% at slow and 8.58% at fast down to 3.64% and 3.08%,
 still above 3%. The model's estimate of period jitter is 2.0 to 3.0 ps rms, so
-the resolution is set by the count's quantization.
+the resolution is set by the count's quantization. `make ripple_steps`, outside
+CI on the same tree, moved f_ref from 54.76 to 57.86 MHz with the trim code at
+typical, and the beat shift under ripple stayed between 0.48% and 1.90%
+(limit 5%).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with
 the figure and the reason, and are printed by every CI run.
