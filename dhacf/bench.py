@@ -257,13 +257,17 @@ def bench_ripple(condition):
         clean, rippled = clean.result(), rippled.result()
     report_chain(clean, "clean_")
     report_chain(rippled, "ripple_")
+    report("beat_shift_pct", ripple_shift_pct(clean, rippled))
+    return 0
+
+
+def ripple_shift_pct(clean, rippled, where=""):
+    # a beat with extra or missing edges has no frequency to compare
     for name, chain in (("clean", clean), ("ripple", rippled)):
         if chain["edges"] != 2:
-            print(f"ripple: {chain['edges']} output edges in one beat period of the {name} run",
-                  file=sys.stderr)
-            return 1
-    report("beat_shift_pct", 100 * abs(rippled["f_beat"] - clean["f_beat"]) / clean["f_beat"])
-    return 0
+            raise BenchError(f"{chain['edges']} output edges in one beat period of the {name} run"
+                             f"{where}")
+    return 100 * abs(rippled["f_beat"] - clean["f_beat"]) / clean["f_beat"]
 
 
 # DR8: the beat shift under ripple as the trim code moves f_ref, outside CI
@@ -283,12 +287,7 @@ def bench_ripple_steps(condition):
     shifts = []
     for code in codes:
         clean, rippled = runs[(code, False)], runs[(code, True)]
-        for name, chain in (("clean", clean), ("ripple", rippled)):
-            if chain["edges"] != 2:
-                print(f"ripple_steps: {chain['edges']} output edges in one beat period of the "
-                      f"{name} run at code {code}", file=sys.stderr)
-                return 1
-        shift = 100 * abs(rippled["f_beat"] - clean["f_beat"]) / clean["f_beat"]
+        shift = ripple_shift_pct(clean, rippled, f" at code {code}")
         report(f"f_ref_mhz_code{code}", clean["f_ref"] / 1e6)
         report(f"f_s_mhz_code{code}", clean["f_s"] / 1e6)
         report(f"beat_shift_pct_code{code}", shift)

@@ -1,8 +1,6 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -209,9 +207,6 @@ def parse_gates_log(text, gates):
 
 def run_gates(folder, fit, code, gate_cycles, jitter_ref, jitter_sense, seed, gates=GATES,
               electrode_step=0.0):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise ModelError(f"{tool} is not on the PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters = dict(T0_SENSE=fit.t0_sense, K_SENSE=fit.k_sense, T0_REF=fit.t0_ref,
@@ -219,18 +214,14 @@ def run_gates(folder, fit, code, gate_cycles, jitter_ref, jitter_sense, seed, ga
                       **{f"ARRAY_{code}": value for code, value in zip(KNOTS[1:], fit.table[1:])},
                       JITTER_SENSE=jitter_sense, JITTER_REF=jitter_ref, ELECTRODE=ELECTRODE,
                       ELECTRODE_STEP=electrode_step)
-    command = ["iverilog", "-g2012", "-o", "gates.vvp", "-s", "dhacf_gates_tb"]
+    command = [logic.tool("iverilog"), "-g2012", "-o", "gates.vvp", "-s", "dhacf_gates_tb"]
     command += [f"-Pdhacf_gates_tb.{name}={value:.9e}" for name, value in parameters.items()]
     command += [f"-Pdhacf_gates_tb.{name}={value}" for name, value in
                 dict(TRIM_REF=code, GATE_CYCLES=gate_cycles, GATES=gates, SEED=seed).items()]
     command += [str(GATES_BENCH), str(MODEL), *map(str, COUNTER), *map(str, logic.copy_kit(folder))]
-    for step in (command, ["vvp", "-n", "gates.vvp"]):
-        result = subprocess.run(step, cwd=folder, capture_output=True, text=True,
-                                errors="replace")
-        (folder / f"{step[0]}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise ModelError(f"{step[0]} exited with {result.returncode}, see {folder}")
-    return parse_gates_log((folder / "vvp.log").read_text(), gates)
+    logic.run(command, folder / "iverilog.log", folder)
+    output = logic.run([logic.tool("vvp"), "-n", "gates.vvp"], folder / "vvp.log", folder)
+    return parse_gates_log(output, gates)
 
 
 # the bench
@@ -267,9 +258,10 @@ def bench_model(condition):
     for code, value in zip(KNOTS[1:], model.table[1:]):
         bench.report(f"array_{code}_ff", value * 1e15)
 
-    # jitter from the trip points and the slopes of the first fit run
+    # jitter from the trip points and the loaded nodes' slopes at mid-code
+    code_ref, code_sense, electrode = FIT_RUNS["code64"]
     time, nodes = measure.read_wrdata(
-        trim.pair_folder(folder, 64, ELECTRODE) / "nodes.dat",
+        trim.pair_folder(folder, code_ref, electrode, code_sense) / "nodes.dat",
         names=["v(electrode)", "v(xdut.xpair.load_r)"])
     skip = bench.PAIR_FIRST["skip_s"]
     jitter = {}

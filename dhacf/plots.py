@@ -147,10 +147,15 @@ def status(row, figures):
     return "met" if met else "open"
 
 
+def corner_of(where):
+    # signoff's place of a value: the corner, then any temperature or sample
+    return where.split()[0].strip(",")
+
+
 def where_text(places):
     corners = []
     for where in places:
-        corner = where.split()[0].strip(",")
+        corner = corner_of(where)
         if corner not in corners:
             corners.append(corner)
     samples = sum("sample" in where for where in places)
@@ -166,7 +171,7 @@ def characteristics(values, rows):
         if name not in values:
             continue
         figures = [value for _, value in values[name]]
-        typical = [value for where, value in values[name] if where.split()[0].strip(",") == "tt"]
+        typical = [value for where, value in values[name] if corner_of(where) == "tt"]
         lines += [f"   * - {row.get('about', name)}", f"     - {number(min(figures))}",
                   f"     - {number(typical[0]) if len(typical) == 1 else ''}",
                   f"     - {number(max(figures))}", f"     - {row.get('unit', '')}",

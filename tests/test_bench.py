@@ -84,4 +84,5 @@ def test_ripple_steps_reports_the_worst_code(condition, monkeypatch, capsys, ord
 
 def test_ripple_steps_fails_on_a_broken_beat(condition, monkeypatch):
     ripple_stand_in(monkeypatch, {}, edges=3)
-    assert bench.bench_ripple_steps(condition) == 1
+    with pytest.raises(bench.BenchError, match="3 output edges"):
+        bench.bench_ripple_steps(condition)
