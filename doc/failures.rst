@@ -312,3 +312,33 @@ neighbours, and bit 6 fills the checkerboard, so every lower bit adds less while
 bit 6 is set and the array is not a sum of bit weights. The model now holds the
 array as a table at codes 0, 32, 64, 96 and 127, straight between them, and at
 typical it missed the transistors by 0.03% at the code that it picked.
+
+A beat already high at reset release
+------------------------------------
+
+The first cut of the counter left reset with its gate timer at zero, so the
+gate that only opens the counting ended on the first cycle after release,
+while the beat synchroniser still held its reset zeros. A beat that was high at
+release then looked like a rising edge in the first full gate, and its count
+came out one too high (2290 against 2288.81 from the ratio in the counter
+bench's typical case). The timer now leaves reset at 2, so that opening gate
+ends once the synchroniser holds real samples, and the first count arrives
+two cycles later.
+
+Counter power with the flow's clock buffer
+------------------------------------------
+
+With the clock-tree buffer that the stock flow picks, sg13g2_buf_4, the routed
+counter drew 0.082 mW at the typical library (flow bench, scratch run), over
+its 0.08 mW budget. The tree now uses sg13g2_buf_1, which gave 0.068 mW with a
+worst clock-pin slew of 112 ps at typical and 168 ps at the slow library.
+
+Resolution of a count that never changes
+----------------------------------------
+
+The first model bench took the resolution from the spread of 20 counts at one
+electrode. At one corner of a `signoff sim` of the model bench the fraction of
+a count in each gate stayed the same, every count was equal and the resolution
+came out 0 aF, which hides the quantization. The electrode now steps by a
+twentieth of a count after each gate, and the resolution is the spread of each
+count's error against the model's own count at that electrode.
