@@ -1,7 +1,7 @@
 dhacf ring frequencies at one reference trim code
 .include header.spice
 .include netlist.spice
-.param electrode=330f stop=160n step=50p
+.param electrode=330f stop=140n step=50p
 .param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1
 .param tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 tr5=0 tr6=1
 
@@ -16,7 +16,7 @@ vground vss 0 0
 * kick both rings off the metastable point
 .ic v(electrode)=0 v(xdut.xpair.load_r)=0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran {step} {stop} 0 {step}
 
 .control

@@ -1,6 +1,7 @@
 dhacf start-up from a 1 us supply ramp
-.include $ROOT/circuit/dhacf.spice
-.param electrode=330f
+.include header.spice
+.include netlist.spice
+.param electrode=330f stop=2.2u step=100p
 .param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1
 .param tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 tr5=0 tr6=1
 
@@ -10,12 +11,12 @@ rsupply supply vdd 1
 cbench vdd 0 100p
 vground vss 0 0
 
-.include $ROOT/benches/macro.spice
+.include macro.spice
 
-.options method=gear reltol=1e-4
-.tran 100p 2.2u 0 100p
+.options method=gear reltol=1e-4 klu
+.tran {step} {stop} 0 {step}
 
-* the post script finds when each tap swings rail to rail
+* the bench finds when each tap swings rail to rail
 .control
 save v(xdut.xpair.tap_s) v(xdut.xpair.tap_r)
 run

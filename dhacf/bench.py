@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dhacf import measure, spice, trim
+from dhacf import cost, measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 ELECTRODE = 330e-15
@@ -19,16 +19,26 @@ TEMPERATURES = (-40, 27, 125)
 # condition is long enough for the slowest corner, and later runs are cut to
 # PAIR_PERIODS of the frequency that it found. The rings are kicked from
 # .ic, so one and a half periods settle them.
-PAIR_FIRST = dict(stop_s=160e-9, skip_s=30e-9)
+PAIR_FIRST = dict(stop_s=140e-9, skip_s=30e-9)
 PAIR_SETTLE = 1.5
-PAIR_PERIODS = 6.0
+PAIR_PERIODS = 5.0
+PAIR_NEARBY = 1.1
 PAIR_STEP = 50e-12
 
-# chain runs, one beat period to settle and five to count
-CHAIN_SETTLE_PERIODS = 1.0
-CHAIN_COUNT_PERIODS = 5.6
+# chain runs, half a beat period to settle and three to count
+# The rings are kicked in phase, and the Schmitt trigger's first edge, about 0.4
+# beat periods in, already falls where the later ones do.
+CHAIN_SETTLE_PERIODS = 0.5
+CHAIN_COUNT_PERIODS = 3.6
 CHAIN_MAX_STEP = 100e-12
 CHAIN_DECK = ROOT / "benches" / "chain.sp"
+
+# start-up, a first run to 1.3 us, which holds every start seen so far, and
+# only if a ring has not started by then a second one just past 2 us, so a late
+# start is still measured and a ring that never starts is reported above 2 us
+START_DECK = ROOT / "benches" / "start.sp"
+START_STOPS = (1.3e-6, 2.05e-6)
+START_STEP = 100e-12
 
 # square ripple, peak to peak, at the bench supply
 RIPPLE_VOLTS = 0.05
@@ -74,10 +84,15 @@ class Condition:
         path.write_text(text)
         return path
 
-    def pair(self, header=None):
+    def pair(self, header=None, period=None):
+        # A period known from a nearby condition lets the first run be cut too,
+        # with room for a ring a tenth slower.
         header = header or self.header
         folder = self.folder / Path(header).stem
         lengths = {}
+        if period:
+            lengths.update(stop_s=PAIR_PERIODS * PAIR_NEARBY * period,
+                           skip_s=PAIR_SETTLE * PAIR_NEARBY * period)
 
         def measure_at(code, electrode_f):
             result = trim.measure_pair(code, electrode_f, folder, header, self.netlist,
@@ -101,7 +116,7 @@ def report(name, value, digits=6):
 
 
 def trimmed(measure_at):
-    result = trim.choose_code(lambda code: measure_at(code, ELECTRODE), low=64, high=96)
+    result = trim.choose_code(lambda code: measure_at(code, ELECTRODE))
     report("code", result.code)
     report("ratio", result.ratio)
     f_ref, f_s = result.measurements[result.code]
@@ -206,12 +221,13 @@ def bench_sense(condition):
 
 def bench_supply(condition):
     result = trimmed(condition.pair())
+    period = 1 / min(result.measurements[result.code])
     ratios = []
     for vdd in SUPPLIES:
         if abs(vdd - condition.vdd) < 1e-6:
             ratio = result.ratio
         else:
-            f_ref, f_s = condition.pair(condition.at(vdd=vdd))(result.code, ELECTRODE)
+            f_ref, f_s = condition.pair(condition.at(vdd=vdd), period)(result.code, ELECTRODE)
             ratio = trim.beat_ratio(f_ref, f_s)
         report(f"ratio_{int(round(vdd * 100))}", ratio)
         ratios.append(ratio)
@@ -221,12 +237,13 @@ def bench_supply(condition):
 
 def bench_temp(condition):
     result = trimmed(condition.pair())
+    period = 1 / min(result.measurements[result.code])
     ratios = []
     for temp in TEMPERATURES:
         if abs(temp - condition.temp) < 1e-6:
             ratio = result.ratio
         else:
-            f_ref, f_s = condition.pair(condition.at(temp=temp))(result.code, ELECTRODE)
+            f_ref, f_s = condition.pair(condition.at(temp=temp), period)(result.code, ELECTRODE)
             ratio = trim.beat_ratio(f_ref, f_s)
         report(f"ratio_{'m' if temp < 0 else ''}{abs(temp)}c", ratio)
         ratios.append(ratio)
@@ -310,16 +327,22 @@ def start_figures(folder, vdd, name="start.dat"):
     return max(starts)
 
 
-def post_start():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise BenchError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    report("ring_start_us", start_figures(folder, float(vdd)) * 1e6)
+def bench_start(condition):
+    for stop in START_STOPS:
+        folder = condition.folder / f"start_{stop * 1e9:.0f}ns"
+        spice.run_bench(START_DECK, folder,
+                        dict(stop=spice.number(stop), step=spice.number(START_STEP)),
+                        {"header.spice": condition.header, "netlist.spice": condition.netlist},
+                        outputs=["start.dat"])
+        started = start_figures(folder, condition.vdd)
+        if started < stop - START_STEP:
+            break
+    report("ring_start_us", started * 1e6)
     return 0
 
 
 BENCHES = {
+    "start": bench_start,
     "chain": bench_chain,
     "sense": bench_sense,
     "supply": bench_supply,
@@ -332,16 +355,16 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dhacf.bench")
-    parser.add_argument("bench", choices=sorted([*BENCHES, "start"]))
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     try:
-        if arguments.bench == "start":
-            return post_start()
-        return BENCHES[arguments.bench](Condition())
+        status = BENCHES[arguments.bench](Condition())
     except (BenchError, trim.TrimError, spice.SimulationError,
             measure.MeasurementError, ValueError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
+    report("cpu_minutes", cost.cpu_minutes(), 3)
+    return status
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dhacf import cost
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
@@ -252,6 +254,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {cost.cpu_minutes():.3g}")
     return 0
 
 

@@ -30,7 +30,15 @@ def beat_ratio(f_ref, f_s):
     return (f_ref - f_s) / f_ref
 
 
-def choose_code(measure, target=TARGET, low=16, high=112, walk=4):
+# ratio against reference code, as drawn: the array adds about 1.5 fF a code
+# below mid-code and 1.2 fF above, and each fF on the reference node lowers the
+# ratio by about 1.2e-3 at every corner
+SLOPE_BELOW = -1.8e-3
+SLOPE_ABOVE = -1.4e-3
+SURE = 1 / 3
+
+
+def choose_code(measure, target=TARGET, start=MID_CODE, walk=4):
     measurements = {}
 
     def ratio_at(code):
@@ -38,48 +46,59 @@ def choose_code(measure, target=TARGET, low=16, high=112, walk=4):
             measurements[code] = tuple(measure(code))
         return beat_ratio(*measurements[code])
 
-    # straight line through two codes
-    ratio_low = ratio_at(low)
-    ratio_high = ratio_at(high)
-    slope = (ratio_high - ratio_low) / (high - low)
-    if slope == 0:
-        raise TrimError(f"beat ratio {ratio_low:.5f} does not move between codes {low} and {high}")
-    guess = round(low + (target - ratio_low) / slope)
-    guess = min(max(guess, 0), CODES - 1)
+    def nearest(count):
+        return sorted(measurements, key=lambda code: abs(ratio_at(code) - target))[:count]
 
-    # the guess and its neighbours
-    for code in (guess - 1, guess, guess + 1):
-        if 0 <= code < CODES:
-            ratio_at(code)
+    # first guess from the drawn slope on the side of the target
+    ratio = ratio_at(start)
+    slope = SLOPE_BELOW if ratio < target else SLOPE_ABOVE
+    guess = _clamp(round(start + (target - ratio) / slope))
 
-    # A bowed curve can put the answer several codes off the line, so step
-    # again from the nearest code with the local slope until nothing new is asked.
+    # then secants through the two codes nearest the target, until the code that
+    # one points to has been measured
     for _ in range(walk):
-        best = min(measurements, key=lambda code: abs(ratio_at(code) - target))
-        local = _local_step(best, measurements, ratio_at)
-        if local == 0:
+        if guess in measurements:
             break
-        guess = min(max(round(best + (target - ratio_at(best)) / local), 0), CODES - 1)
-        wanted = [c for c in (guess - 1, guess, guess + 1)
-                  if 0 <= c < CODES and c not in measurements]
-        if not wanted:
+        ratio_at(guess)
+        best, other = nearest(2)
+        slope = _secant(best, other, ratio_at)
+        guess = _clamp(round(best + (target - ratio_at(best)) / slope))
+
+    # The code is the nearest once the target lies within a third of a step of
+    # it, because no step of the drawn array is under two thirds of the mean step
+    # about it, or once the target lies between it and a measured neighbour.
+    # Otherwise the neighbour on the target's side is measured too.
+    for _ in range(walk):
+        best = nearest(1)[0]
+        error = ratio_at(best) - target
+        toward = best - 1 if error * slope > 0 else best + 1
+        if abs(error) <= SURE * abs(slope) or not 0 <= toward < CODES or toward in measurements:
             break
-        for code in wanted:
-            ratio_at(code)
-    best = min(measurements, key=lambda code: abs(ratio_at(code) - target))
+        ratio_at(toward)
+    best = nearest(1)[0]
     return TrimResult(best, ratio_at(best), _local_step(best, measurements, ratio_at),
                       measurements)
 
 
+def _clamp(code):
+    return min(max(code, 0), CODES - 1)
+
+
+def _secant(first, second, ratio_at):
+    slope = (ratio_at(first) - ratio_at(second)) / (first - second)
+    if slope == 0:
+        raise TrimError(f"beat ratio {ratio_at(first):.5f} does not move between codes "
+                        f"{second} and {first}")
+    return slope
+
+
 def _local_step(code, measurements, ratio_at):
-    below, above = code - 1, code + 1
-    if below in measurements and above in measurements:
-        return (ratio_at(above) - ratio_at(below)) / 2
-    if above in measurements:
-        return ratio_at(above) - ratio_at(code)
-    if below in measurements:
-        return ratio_at(code) - ratio_at(below)
-    return 0.0
+    # ratio change a code, from the measured code nearest the chosen one
+    others = [other for other in measurements if other != code]
+    if not others:
+        return 0.0
+    other = min(others, key=lambda other: abs(other - code))
+    return (ratio_at(code) - ratio_at(other)) / (code - other)
 
 
 def ratio_per_ff(ratio_nominal, ratio_stepped, step_ff=4.0):

@@ -32,10 +32,10 @@ def test_pair_runs_are_counted_in_periods_of_the_slower_ring(condition, monkeypa
     measure_at = condition.pair()
     for code in (64, 96, 70):
         measure_at(code, 330e-15)
-    assert calls[0]["stop_s"] == pytest.approx(160e-9)
+    assert calls[0]["stop_s"] == pytest.approx(140e-9)
     assert calls[0]["skip_s"] == pytest.approx(30e-9)
     for later in calls[1:]:
-        assert later["stop_s"] == pytest.approx(150e-9)
+        assert later["stop_s"] == pytest.approx(125e-9)
         assert later["skip_s"] == pytest.approx(37.5e-9)
 
 
@@ -43,7 +43,17 @@ def test_each_condition_starts_with_a_full_run(condition, monkeypatch):
     calls = recorded_pair(monkeypatch, (60e6, 57.6e6))
     condition.pair()(64, 330e-15)
     condition.pair(condition.at(vdd=1.08))(64, 330e-15)
-    assert [call["stop_s"] for call in calls] == pytest.approx([160e-9, 160e-9])
+    assert [call["stop_s"] for call in calls] == pytest.approx([140e-9, 140e-9])
+
+
+def test_a_nearby_period_cuts_the_first_run(condition, monkeypatch):
+    # 5 periods and 1.5 to settle, each of a ring a tenth slower than 20 ns
+    calls = recorded_pair(monkeypatch, (52e6, 50e6))
+    measure_at = condition.pair(condition.at(temp=125), period=20e-9)
+    measure_at(64, 330e-15)
+    measure_at(70, 330e-15)
+    assert [call["stop_s"] for call in calls] == pytest.approx([110e-9, 110e-9])
+    assert [call["skip_s"] for call in calls] == pytest.approx([33e-9, 33e-9])
 
 
 def test_condition_needs_its_folder(monkeypatch):

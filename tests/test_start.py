@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -92,3 +94,51 @@ def test_start_figures_missing_or_garbled(tmp_path):
         " time v(tap_s)\n" + "".join(f" {t:.3e} 0.5\n" for t in time))
     with pytest.raises(bench.BenchError):
         bench.start_figures(tmp_path, VDD)
+
+
+def start_stand_in(monkeypatch, starts):
+    # each run writes taps that start at the given time, or never for None
+    runs = []
+
+    def run_bench(template, folder, parameters, includes, outputs=()):
+        stop = float(parameters["stop"])
+        runs.append(stop)
+        time = np.arange(0, stop, 100e-12)
+        start = starts[len(runs) - 1]
+        wave = np.zeros_like(time) if start is None else ramp_then_square(time, start, 20e-9)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_taps(folder / "start.dat", time, wave, wave)
+        return ""
+    monkeypatch.setattr(bench.spice, "run_bench", run_bench)
+    return runs
+
+
+@pytest.fixture
+def condition(tmp_path, monkeypatch):
+    cases = Path(__file__).parent / "cases"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header_typical.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "dhacf_standin.spice"))
+    return bench.Condition()
+
+
+def test_start_found_in_the_first_run(condition, monkeypatch, capsys):
+    runs = start_stand_in(monkeypatch, [0.9e-6])
+    assert bench.bench_start(condition) == 0
+    assert runs == pytest.approx([1.3e-6])
+    assert "ring_start_us = 0.95" in capsys.readouterr().out
+
+
+def test_late_start_is_measured_in_the_second_run(condition, monkeypatch, capsys):
+    runs = start_stand_in(monkeypatch, [None, 1.6e-6])
+    assert bench.bench_start(condition) == 0
+    assert runs == pytest.approx([1.3e-6, 2.05e-6])
+    assert "ring_start_us = 1.65" in capsys.readouterr().out
+
+
+def test_ring_that_never_starts_is_reported_past_the_limit(condition, monkeypatch, capsys):
+    runs = start_stand_in(monkeypatch, [None, None])
+    assert bench.bench_start(condition) == 0
+    assert len(runs) == 2
+    reported = float(capsys.readouterr().out.split("ring_start_us = ")[1].split()[0])
+    assert reported > 2.0

@@ -34,7 +34,7 @@ def test_linear_plant():
     assert result.code == 71
     assert result.ratio == pytest.approx(0.04 + 0.0021 * 0.3)
     assert result.step == pytest.approx(-0.0021)
-    assert len(calls) == 5
+    assert calls == [64, 75, 71]
     assert len(set(calls)) == len(calls)
     assert set(result.measurements) == set(calls)
 
@@ -55,6 +55,44 @@ def test_nonlinear_plant():
     result = trim.choose_code(measure)
     assert result.code == expected
     assert len(calls) <= 9
+
+
+def drawn_array(code):
+    # about 1.5 fF a code below 64 and 1.2 fF above, each carry of four bits 0.3 fF short
+    below, above = min(code, 64), max(code - 64, 0)
+    return 1.5e-15 * below + 1.2e-15 * above - 0.3e-15 * (code // 16)
+
+
+@pytest.mark.parametrize("centre", [20.3, 35.6, 43.2, 47.9, 55.5, 61.4, 63.6, 64.4, 70.1,
+                                    79.8, 87.3, 95.6, 96.4, 100.2, 112.7])
+def test_drawn_array_plant(centre):
+    # the ratio falls 1.2e-3 a femtofarad, as on the reference node, and crosses
+    # 0.04 near centre
+    def ratio(code):
+        return 0.04 - 1.2e-3 * (drawn_array(code) - drawn_array(round(centre))) * 1e15 \
+            - 1.2e-3 * (centre - round(centre)) * 1.4
+
+    measure, calls = plant(ratio)
+    result = trim.choose_code(measure)
+    assert result.code == nearest_code(ratio)
+    assert trim.MID_CODE in calls
+    assert len(calls) <= 4
+
+
+def test_drawn_array_plant_takes_three_runs_mostly():
+    runs = []
+    for tenth in range(200, 1130, 7):
+        centre = tenth / 10
+
+        def ratio(code, centre=centre):
+            return 0.04 - 1.2e-3 * (drawn_array(code) - drawn_array(int(centre))) * 1e15 \
+                - 1.2e-3 * (centre - int(centre)) * 1.4
+
+        measure, calls = plant(ratio)
+        assert trim.choose_code(measure).code == nearest_code(ratio)
+        runs.append(len(calls))
+    assert max(runs) <= 4
+    assert np.mean(runs) <= 3.1
 
 
 def test_rising_plant_works_too():
@@ -136,7 +174,7 @@ def test_procedure_on_synthetic_pair():
     assert figures["f_s_mhz"] == pytest.approx(figures["f_ref_mhz"] * (1 - figures["ratio"]))
     assert figures["gate_cycles"] == round(figures["f_ref_mhz"] * 1e3)
     assert (71, pytest.approx(334e-15)) in calls
-    assert len(calls) == 7
+    assert len(calls) == 4
 
 
 # pair deck
@@ -158,7 +196,7 @@ def test_pair_deck_filled():
     deck = filled(37)
     assert ".param tr0=1 tr1=0 tr2=1 tr3=0 tr4=0 tr5=1 tr6=0" in deck
     assert ".param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1" in deck
-    assert ".param electrode=3.3e-13 stop=160n step=50p" in deck
+    assert ".param electrode=3.3e-13 stop=140n step=50p" in deck
     assert f".include {(CASES / 'header_typical.spice').resolve()}" in deck
     assert f".include {(trim.PAIR_DECK.parent / 'macro.spice').resolve()}" in deck
     assert ".ic v(electrode)=0 v(xdut.xpair.load_r)=0" in deck
