@@ -5,11 +5,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dhacf import cost
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
 CELL = "sg13g2_lgcp_1"
 PRIMITIVE = "ihp_latch"
-DESIGN = ["model/dhacf_model.sv", "rtl/dhacf_counter.sv", "rtl/dhacf_clock_gate.sv"]
+DESIGN = ["model/dhacf_model.sv", "model/dhacf_flicker.sv", "rtl/dhacf_counter.sv",
+          "rtl/dhacf_clock_gate.sv"]
 
 # bench, its top module and the summary fields that it prints, in order
 BENCHES = {
@@ -176,6 +179,7 @@ def main():
         return 1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknowns}")
+    print(f"cpu_minutes = {cost.cpu_minutes():.3g}")
     return 0
 
 

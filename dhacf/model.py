@@ -8,15 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from dhacf import bench, logic, measure, spice, trim
+from dhacf import bench, cost, flicker, logic, measure, noise, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_DECK = ROOT / "benches" / "stage_noise.sp"
 MODEL = ROOT / "model" / "dhacf_model.sv"
 GATES_BENCH = ROOT / "model" / "dhacf_gates_tb.sv"
+FLICKER = ROOT / "model" / "dhacf_flicker.sv"
 COUNTER = [ROOT / "rtl" / "dhacf_counter.sv", ROOT / "rtl" / "dhacf_clock_gate.sv"]
 
-BOLTZMANN = 1.380649e-23
 ELECTRODE = bench.ELECTRODE
 GATE_S = 1e-3
 GATES = 20
@@ -106,19 +106,18 @@ def fit(periods):
     return Fit(t0_sense, k_sense, t0_ref, k_ref, table)
 
 
-# jitter estimate
+# noise at the trip points
 
 @dataclass
 class TripPoint:
     level: float
     gain: float
-    output_noise: float
     current: float
 
 
 def parse_noise_log(text):
     values = {}
-    for name in ("trip", "gain", "load_current", "onoise_total"):
+    for name in ("trip", "gain", "load_current"):
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
         if len(found) != 1:
             raise ModelError(f"noise run: {len(found)} values of {name}, one expected")
@@ -128,8 +127,7 @@ def parse_noise_log(text):
             raise ModelError(f"noise run: {name} = {found[0]} is not a number") from None
     if values["gain"] == 0:
         raise ModelError("noise run: stage 1 has no gain at its trip point")
-    return TripPoint(values["trip"], values["gain"], values["onoise_total"],
-                     values["load_current"])
+    return TripPoint(values["trip"], values["gain"], values["load_current"])
 
 
 def trip_slopes(time, node, level, direction, skip):
@@ -147,26 +145,46 @@ def trip_slopes(time, node, level, direction, skip):
     return float(np.mean(np.abs(values)))
 
 
-def period_jitter(upper, lower, slope_up, slope_down, vdd, temperature_c):
-    # Each trip decision is moved by the voltage noise at the loaded node over
-    # its slope there: stage 1's own noise, referred to its input, and the node's
-    # kT/C, with C from the charge current through rppd and the slope.
-    kt = BOLTZMANN * (temperature_c + 273.15)
-    variance = 0.0
-    for point, slope, swing in ((upper, slope_up, vdd - upper.level),
-                                (lower, slope_down, lower.level)):
-        if slope <= 0 or point.current == 0:
-            raise ModelError("a trip point has no slope or no charge current")
-        resistance = abs(swing / point.current)
-        capacitance = swing / (resistance * slope)
-        voltage = (point.output_noise / point.gain)**2 + kt / capacitance
-        variance += voltage / slope**2
-    return math.sqrt(variance)
+@dataclass
+class RingNoise:
+    frequency: float
+    h0: float
+    h: float
+    jitter: float
+
+    def spectrum(self):
+        # the white part as the model draws it, from the period jitter
+        return lambda frequency: (flicker.sections_spectrum(self.h)(frequency)
+                                  + flicker.white_spectrum(self.h0)(frequency))
 
 
-def phase_noise_dbc(jitter, frequency, offset=1e6):
-    # white-noise ring oscillator: L(df) = f0^3 sigma_T^2 / df^2
-    return 10 * math.log10(frequency**3 * jitter**2 / offset**2)
+def ring_noise(frequency, time, node, trips, fits, temperature_c, skip):
+    # A trip point moves the period through the node's slope on both sides of
+    # it: the arrival, and the start of the next swing from there. The node's
+    # kT/C adds to the white part.
+    parts, white = [], []
+    for point, fit, arrival, start in zip(trips, fits, ("rise", "fall"), ("fall", "rise")):
+        arriving = trip_slopes(time, node, point.level, arrival, skip)
+        leaving = trip_slopes(time, node, point.level, start, skip)
+        sensitivity = noise.period_sensitivity(arriving, leaving)
+        parts.append((sensitivity, fit))
+        white.append((sensitivity, fit, noise.node_variance(point.current, arriving, temperature_c)))
+    _, h = noise.fractional_noise(1 / frequency, parts)
+    jitter = noise.white_jitter(frequency, white)
+    return RingNoise(frequency, 2 * jitter**2 * frequency, h, jitter)
+
+
+def phase_noise_dbc(ring, offset):
+    # L(df) = f0^2 S_y(df) / (2 df^2), with S_y = h0 + h/df
+    return 10 * math.log10(ring.frequency**2 * (ring.h0 + ring.h / offset) / (2 * offset**2))
+
+
+def count_variance(rings, gate_cycles, period_ratio, gate_s=GATE_S, gates=GATES):
+    # The count is gate_cycles (1 - T_ref/T_s), so it moves by gate_cycles
+    # T_ref/T_s (y_ref - y_s) with the rings' mean fractional frequencies over
+    # the gate. Expected spread of gates consecutive counts, in counts squared.
+    return (gate_cycles * period_ratio)**2 * sum(
+        flicker.sample_variance(ring.spectrum(), gate_s, gates) for ring in rings)
 
 
 def count_errors(counts, expected):
@@ -206,19 +224,21 @@ def parse_gates_log(text, gates):
 
 
 def run_gates(folder, fit, code, gate_cycles, jitter_ref, jitter_sense, seed, gates=GATES,
-              electrode_step=0.0):
+              electrode_step=0.0, flicker_ref=0.0, flicker_sense=0.0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters = dict(T0_SENSE=fit.t0_sense, K_SENSE=fit.k_sense, T0_REF=fit.t0_ref,
                       K_REF=fit.k_ref, C_REF=C_REF,
                       **{f"ARRAY_{code}": value for code, value in zip(KNOTS[1:], fit.table[1:])},
-                      JITTER_SENSE=jitter_sense, JITTER_REF=jitter_ref, ELECTRODE=ELECTRODE,
+                      JITTER_SENSE=jitter_sense, JITTER_REF=jitter_ref,
+                      FLICKER_SENSE=flicker_sense, FLICKER_REF=flicker_ref, ELECTRODE=ELECTRODE,
                       ELECTRODE_STEP=electrode_step)
     command = [logic.tool("iverilog"), "-g2012", "-o", "gates.vvp", "-s", "dhacf_gates_tb"]
     command += [f"-Pdhacf_gates_tb.{name}={value:.9e}" for name, value in parameters.items()]
     command += [f"-Pdhacf_gates_tb.{name}={value}" for name, value in
                 dict(TRIM_REF=code, GATE_CYCLES=gate_cycles, GATES=gates, SEED=seed).items()]
-    command += [str(GATES_BENCH), str(MODEL), *map(str, COUNTER), *map(str, logic.copy_kit(folder))]
+    command += [str(GATES_BENCH), str(MODEL), str(FLICKER), *map(str, COUNTER),
+                *map(str, logic.copy_kit(folder))]
     logic.run(command, folder / "iverilog.log", folder)
     output = logic.run([logic.tool("vvp"), "-n", "gates.vvp"], folder / "vvp.log", folder)
     return parse_gates_log(output, gates)
@@ -226,30 +246,40 @@ def run_gates(folder, fit, code, gate_cycles, jitter_ref, jitter_sense, seed, ga
 
 # the bench
 
-def noise_run(condition, level):
+def noise_run(condition, level, fstop):
     folder = condition.folder / f"noise_{'upper' if level else 'lower'}"
-    text = spice.run_bench(NOISE_DECK, folder, dict(level=level),
+    text = spice.run_bench(NOISE_DECK, folder, dict(level=level, fstop=spice.number(fstop)),
                            {"header.spice": condition.header,
                             "ring_osc.spice": ROOT / "circuit" / "ring_osc.spice",
-                            "tap_buffer.spice": ROOT / "circuit" / "tap_buffer.spice"})
-    return parse_noise_log(text)
+                            "tap_buffer.spice": ROOT / "circuit" / "tap_buffer.spice"},
+                           outputs=["spectrum.dat"])
+    return parse_noise_log(text), noise.read_spectrum(folder / "spectrum.dat")
+
+
+def report_spectrum(name, spectrum):
+    fitted = noise.fit_spectrum(spectrum.frequency, spectrum.input)
+    bench.report(f"{name}_flicker_uv_1hz", math.sqrt(fitted.flicker) * 1e6)
+    bench.report(f"{name}_floor_nv", math.sqrt(fitted.floor) * 1e9)
+    for frequency, label in ((10.0, "10hz"), (1e6, "1mhz")):
+        for device, share in noise.largest(spectrum, frequency):
+            bench.report(f"{name}_share_{label}_{device.replace('.', '_')}", share, 3)
+    return fitted
 
 
 def bench_model(condition):
     folder = condition.folder / "fit"
 
-    def pair(code_ref, code_sense, electrode):
+    # Every transistor run of the model is one length, so the numerical error of
+    # each ring's period is nearly the same in all of them and cancels in the beat.
+    def pair(name):
+        code_ref, code_sense, electrode = FIT_RUNS[name]
         return trim.measure_pair(code_ref, electrode, folder, condition.header,
                                  condition.netlist, code_sense=code_sense,
                                  max_step_s=bench.PAIR_STEP, **bench.PAIR_FIRST)
 
-    # fit and noise runs
-    with ThreadPoolExecutor(len(FIT_RUNS) + 2) as pool:
-        runs = {name: pool.submit(pair, *settings) for name, settings in FIT_RUNS.items()}
-        upper = pool.submit(noise_run, condition, 1)
-        lower = pool.submit(noise_run, condition, 0)
+    with ThreadPoolExecutor(len(FIT_RUNS)) as pool:
+        runs = {name: pool.submit(pair, name) for name in FIT_RUNS}
         frequencies = {name: run.result() for name, run in runs.items()}
-        upper, lower = upper.result(), lower.result()
     model = fit({name: (1 / f_ref, 1 / f_s) for name, (f_ref, f_s) in frequencies.items()})
     bench.report("t0_sense_ns", model.t0_sense * 1e9)
     bench.report("k_sense_ps_per_ff", model.k_sense * 1e-3)
@@ -258,38 +288,69 @@ def bench_model(condition):
     for code, value in zip(KNOTS[1:], model.table[1:]):
         bench.report(f"array_{code}_ff", value * 1e15)
 
-    # jitter from the trip points and the loaded nodes' slopes at mid-code
+    # the model's own trim and a transistor run at its code, beside the noise runs
+    code = model.trim_code()
+    with ThreadPoolExecutor(3) as pool:
+        check = pool.submit(trim.measure_pair, code, ELECTRODE, condition.folder / "check",
+                            condition.header, condition.netlist, max_step_s=bench.PAIR_STEP,
+                            **bench.PAIR_FIRST)
+        trips = [pool.submit(noise_run, condition, level, max(frequencies["code64"]) / 2)
+                 for level in (1, 0)]
+        (upper, upper_spectrum), (lower, lower_spectrum) = (run.result() for run in trips)
+        f_ref, f_s = check.result()
+
+    # stage 1 at both trip points, input-referred
+    bench.report("upper_trip_v", upper.level)
+    bench.report("lower_trip_v", lower.level)
+    fits = (report_spectrum("upper", upper_spectrum), report_spectrum("lower", lower_spectrum))
+
+    # each ring's noise, through its loaded node's slopes at mid-code
     code_ref, code_sense, electrode = FIT_RUNS["code64"]
     time, nodes = measure.read_wrdata(
         trim.pair_folder(folder, code_ref, electrode, code_sense) / "nodes.dat",
         names=["v(electrode)", "v(xdut.xpair.load_r)"])
-    skip = bench.PAIR_FIRST["skip_s"]
-    jitter = {}
-    for ring, node in (("sense", "v(electrode)"), ("ref", "v(xdut.xpair.load_r)")):
-        up = trip_slopes(time, nodes[node], upper.level, "rise", skip)
-        down = trip_slopes(time, nodes[node], lower.level, "fall", skip)
-        jitter[ring] = period_jitter(upper, lower, up, down, condition.vdd, condition.temp)
-        bench.report(f"jitter_{ring}_ps", jitter[ring] * 1e12)
-    bench.report("upper_trip_v", upper.level)
-    bench.report("lower_trip_v", lower.level)
-    bench.report("phase_noise_ref_dbc_1mhz",
-                 phase_noise_dbc(jitter["ref"], 1 / model.period_ref(trim.MID_CODE)))
+    rings = {}
+    for ring, node, frequency in (("sense", "v(electrode)", frequencies["code64"][1]),
+                                  ("ref", "v(xdut.xpair.load_r)", frequencies["code64"][0])):
+        rings[ring] = ring_noise(frequency, time, nodes[node], (upper, lower), fits,
+                                 condition.temp, bench.PAIR_FIRST["skip_s"])
+        bench.report(f"jitter_{ring}_ps", rings[ring].jitter * 1e12)
+        bench.report(f"h0_{ring}", rings[ring].h0)
+        bench.report(f"h_{ring}", rings[ring].h)
+        bench.report(f"frequency_{ring}_mhz", frequency / 1e6)
+        bench.report(f"allan_{ring}_ppm", math.sqrt(
+            flicker.allan_variance(rings[ring].spectrum(), GATE_S)) * 1e6)
+    bench.report("phase_noise_ref_dbc_1khz", phase_noise_dbc(rings["ref"], 1e3))
+    bench.report("phase_noise_ref_dbc_1mhz", phase_noise_dbc(rings["ref"], 1e6))
 
-    # the model's own trim, then a transistor run at its code
-    code = model.trim_code()
-    f_ref, f_s = trim.measure_pair(code, ELECTRODE, condition.folder / "check",
-                                   condition.header, condition.netlist,
-                                   max_step_s=bench.PAIR_STEP, **bench.PAIR_FIRST)
     # The electrode steps by a twentieth of a count after each gate, so the
     # fraction of a count that a gate cannot show is spread over the gates and
-    # the spread holds the quantization, as for particles of any size.
+    # the spread holds the quantization, as for particles of any size. The quiet
+    # run gives the beat and the quantization alone, the noisy one a record.
     gate_cycles = trim.gate_cycles(1 / model.period_ref(code), GATE_S)
     per_farad = model.counts_per_farad(code, gate_cycles)
     step = 1 / (GATES * per_farad)
-    counts, beat = run_gates(condition.folder / "gates", model, code, gate_cycles,
-                             jitter["ref"], jitter["sense"], seed=1, electrode_step=step)
     expected = [model.count(code, gate_cycles, ELECTRODE + gate * step) for gate in range(GATES)]
+    noisy = dict(jitter_ref=rings["ref"].jitter, jitter_sense=rings["sense"].jitter,
+                 flicker_ref=rings["ref"].h, flicker_sense=rings["sense"].h)
+    with ThreadPoolExecutor(2) as pool:
+        quiet = pool.submit(run_gates, condition.folder / "gates_quiet", model, code, gate_cycles,
+                            0.0, 0.0, seed=1, electrode_step=step)
+        record = pool.submit(run_gates, condition.folder / "gates", model, code, gate_cycles,
+                             seed=1, electrode_step=step, **noisy)
+        (quiet_counts, beat), (counts, _) = quiet.result(), record.result()
+    quantization = count_errors(quiet_counts, expected)
     errors = count_errors(counts, expected)
+
+    # expected spread: the rings' noise from their sections and white parts, and
+    # the quantization of the quiet run
+    period_ratio = model.period_ref(code) / model.period_sense(ELECTRODE)
+    noise_variance = count_variance(rings.values(), gate_cycles, period_ratio)
+    flicker_variance = count_variance(
+        [RingNoise(ring.frequency, 0.0, ring.h, 0.0) for ring in rings.values()],
+        gate_cycles, period_ratio)
+    spread = math.sqrt(noise_variance + float(np.var(quantization, ddof=1)))
+
     bench.report("code", code)
     bench.report("gate_cycles", gate_cycles)
     bench.report("f_ref_mhz", f_ref / 1e6)
@@ -297,10 +358,18 @@ def bench_model(condition):
     bench.report("beat_transistor_khz", (f_ref - f_s) / 1e3)
     bench.report("beat_model_khz", beat / 1e3)
     bench.report("beat_error_pct", measure.beat_error_pct(beat, f_ref, f_s))
+    bench.report("beat_allan_hz", math.sqrt(sum(
+        (ring.frequency**2) * flicker.allan_variance(ring.spectrum(), GATE_S)
+        for ring in rings.values())))
     bench.report("count_first", counts[0])
-    bench.report("count_error_sigma", float(np.std(errors, ddof=1)))
+    bench.report("count_error_sigma", spread)
+    bench.report("count_error_sigma_record", float(np.std(errors, ddof=1)))
+    bench.report("count_error_sigma_quantization", float(np.std(quantization, ddof=1)))
     bench.report("sensitivity_khz_per_ff", per_farad / GATE_S * 1e-18)
-    bench.report("resolution_af", resolution_af(errors, per_farad))
+    bench.report("resolution_record_af", resolution_af(errors, per_farad))
+    bench.report("resolution_flicker_af", 3 * math.sqrt(flicker_variance) / per_farad * 1e18)
+    bench.report("resolution_quantization_af", resolution_af(quantization, per_farad))
+    bench.report("resolution_af", 3 * spread / per_farad * 1e18)
     return 0
 
 
@@ -308,11 +377,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dhacf.model")
     parser.parse_args(argv)
     try:
-        return bench_model(bench.Condition())
+        status = bench_model(bench.Condition())
     except (ModelError, logic.LogicError, bench.BenchError, trim.TrimError, spice.SimulationError,
-            measure.MeasurementError, ValueError) as error:
+            measure.MeasurementError, noise.NoiseError, flicker.FlickerError,
+            ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    bench.report("cpu_minutes", cost.cpu_minutes(), 3)
+    return status
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dhacf import model, trim
+from dhacf import flicker, model, trim
 
 CORNERS = ("tt", "slow", "fast", "xff", "xss")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -189,11 +189,24 @@ MODEL_FIGURES = {
     "beat_model_khz": ("beat at that code, model", "kHz"),
     "sensitivity_khz_per_ff": ("sensitivity at 330 fF, model", "kHz/fF"),
     "k_sense_ps_per_ff": ("sensing period slope k", "ps/fF"),
-    "jitter_sense_ps": ("period jitter, sensing ring, estimate", "ps rms"),
-    "jitter_ref_ps": ("period jitter, reference ring, estimate", "ps rms"),
-    "phase_noise_ref_dbc_1mhz": ("reference phase noise at 1 MHz, estimate", "dBc/Hz"),
     "upper_trip_v": ("stage-1 upper trip point", "V"),
     "lower_trip_v": ("stage-1 lower trip point", "V"),
+    "upper_flicker_uv_1hz": ("upper trip point flicker at 1 Hz, input-referred, estimate",
+                             "uV/sqrt(Hz)"),
+    "lower_flicker_uv_1hz": ("lower trip point flicker at 1 Hz, input-referred, estimate",
+                             "uV/sqrt(Hz)"),
+    "h_sense": ("flicker level h of the sensing ring, S_y = h/f, estimate", ""),
+    "h_ref": ("flicker level h of the reference ring, S_y = h/f, estimate", ""),
+    "allan_ref_ppm": ("Allan deviation of the reference ring at 1 ms, estimate", "ppm"),
+    "jitter_sense_ps": ("white period jitter, sensing ring, estimate", "ps rms"),
+    "jitter_ref_ps": ("white period jitter, reference ring, estimate", "ps rms"),
+    "phase_noise_ref_dbc_1khz": ("reference phase noise at 1 kHz, estimate", "dBc/Hz"),
+    "phase_noise_ref_dbc_1mhz": ("reference phase noise at 1 MHz, estimate", "dBc/Hz"),
+    "beat_allan_hz": ("Allan deviation of the beat at 1 ms, estimate", "Hz"),
+    "resolution_flicker_af": ("resolution, flicker alone, expected", "aF"),
+    "resolution_quantization_af": ("resolution, quantization alone", "aF"),
+    "resolution_record_af": ("resolution, one seeded record of 20 gates", "aF"),
+    "resolution_af": ("resolution, expected, all three", "aF"),
 }
 
 
@@ -209,6 +222,69 @@ def model_figures(models):
             raise PlotError(f"no model run printed {name}")
         lines += [f"   * - {about}", f"     - {unit}", *[f"     - {cell}" for cell in cells]]
     return "\n".join(lines) + "\n"
+
+
+SHARE = re.compile(r"^(upper|lower)_share_(10hz|1mhz)_(\w+)$")
+
+
+def contributions(figures):
+    # the largest device shares of stage 1's output noise at each trip point
+    found = {}
+    for name, value in figures.items():
+        match = SHARE.match(name)
+        if match:
+            trip, frequency, device = match.groups()
+            found.setdefault((trip, frequency), []).append((value, device.replace("_", ".")))
+    places = [(trip, frequency) for trip in ("upper", "lower") for frequency in ("10hz", "1mhz")]
+    missing = [place for place in places if place not in found]
+    if missing:
+        raise PlotError(f"model run gives no device shares at {missing}")
+    lines = ["===========  =========  ==============================================",
+             "trip point   frequency  largest devices (share of output noise)",
+             "===========  =========  =============================================="]
+    for trip, frequency in places:
+        ranked = sorted(found[(trip, frequency)], reverse=True)
+        text = ", ".join(f"{device} {value:.0%}" for value, device in ranked)
+        label = "10 Hz" if frequency == "10hz" else "1 MHz"
+        lines.append(f"{trip:<11}  {label:<9}  {text}")
+    lines.append(lines[0])
+    return "\n".join(lines) + "\n"
+
+
+def ring_noise_of(figures, ring):
+    try:
+        return model.RingNoise(frequency=figures[f"frequency_{ring}_mhz"] * 1e6,
+                               h0=figures[f"h0_{ring}"], h=figures[f"h_{ring}"],
+                               jitter=figures[f"jitter_{ring}_ps"] * 1e-12)
+    except KeyError as missing:
+        raise PlotError(f"model run has no figure {missing}") from None
+
+
+def resolution_against_gate(figures, gates_s):
+    # The flicker and white parts of a count grow with the gate in counts, the
+    # quantization stays the same in counts, and a count is worth more
+    # attofarads the shorter the gate. Each part in aF, 3 sigma, expected.
+    try:
+        per_farad = figures["sensitivity_khz_per_ff"] * 1e18
+        quantization = figures["count_error_sigma_quantization"]
+        period_ratio = figures["f_s_mhz"] / figures["f_ref_mhz"]
+        f_ref = figures["f_ref_mhz"] * 1e6
+    except KeyError as missing:
+        raise PlotError(f"model run has no figure {missing}") from None
+    rings = [ring_noise_of(figures, ring) for ring in ("sense", "ref")]
+    parts = {"flicker": [], "white": [], "quantization": [], "all": []}
+    for gate in gates_s:
+        counts_per_farad = per_farad * gate
+        cycles = f_ref * gate
+        flick = model.count_variance([model.RingNoise(r.frequency, 0.0, r.h, 0.0) for r in rings],
+                                     cycles, period_ratio, gate)
+        white = model.count_variance([model.RingNoise(r.frequency, r.h0, 0.0, 0.0) for r in rings],
+                                     cycles, period_ratio, gate)
+        for name, variance in (("flicker", flick), ("white", white),
+                               ("quantization", quantization**2),
+                               ("all", flick + white + quantization**2)):
+            parts[name].append(3 * np.sqrt(variance) / counts_per_farad * 1e18)
+    return {name: np.array(values) for name, values in parts.items()}
 
 
 def array_table(fit):
@@ -241,6 +317,9 @@ def datasheet(run, sheet, name, configurations):
         raise PlotError("no model run at tt for the array table")
     note = f"Made by ``python3 -m dhacf.plots`` from the model run at tt of {name}.\n\n"
     text = splice(text, "characteristics-array", note + array_table(fit_of(models["tt"])))
+    note = (f"Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of "
+            f"{name}, an estimate from .noise.\n\n")
+    text = splice(text, "characteristics-noise", note + contributions(models["tt"]))
     sheet.write_text(text)
     return sheet
 
@@ -305,6 +384,31 @@ def plot(run, folder, name):
     axes.set_ylabel("beat-to-reference ratio")
     save(figure, axes, f"ratio against trim code, model fitted on the extracted core\n{name}",
          "ratio_vs_code.png")
+    if "tt" not in models:
+        raise PlotError("no model run at tt for the noise curves")
+
+    # phase noise of both rings at tt, estimate
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
+    offsets = np.geomspace(100, 10e6, 201)
+    for ring, label in (("ref", "reference"), ("sense", "sensing")):
+        levels = ring_noise_of(models["tt"], ring)
+        axes.semilogx(offsets, [model.phase_noise_dbc(levels, offset) for offset in offsets],
+                      label=f"{label} ring, corner {levels.h / levels.h0 / 1e3:.0f} kHz")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    save(figure, axes, f"phase noise at tt, estimate from .noise\n{name}", "phase_noise.png")
+
+    # resolution against gate length at tt, expected value of 20 gates
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
+    gates = np.geomspace(0.1e-3, 10e-3, 41)
+    parts = resolution_against_gate(models["tt"], gates)
+    for part, style in (("all", "-"), ("flicker", "--"), ("quantization", ":"), ("white", "-.")):
+        axes.loglog(gates * 1e3, parts[part], style, label=part)
+    axes.axhline(200, color="red", lw=0.8, ls="--", label="limit at 1 ms")
+    axes.set_xlabel("gate (ms)")
+    axes.set_ylabel("3-sigma resolution (aF)")
+    save(figure, axes, f"resolution at tt, model with noise from .noise\n{name}",
+         "resolution_vs_gate.png")
     return written
 
 

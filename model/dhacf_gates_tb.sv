@@ -13,6 +13,8 @@ module dhacf_gates_tb #(
     parameter real ARRAY_127 = 170.5e-15,
     parameter real JITTER_SENSE = 0.0,
     parameter real JITTER_REF = 0.0,
+    parameter real FLICKER_SENSE = 0.0,
+    parameter real FLICKER_REF = 0.0,
     parameter real ELECTRODE = 330.0e-15,
     parameter real ELECTRODE_STEP = 0.0,
     parameter int TRIM_REF = 64,
@@ -31,7 +33,8 @@ module dhacf_gates_tb #(
         .T0_SENSE(T0_SENSE), .K_SENSE(K_SENSE), .T0_REF(T0_REF), .K_REF(K_REF),
         .C_REF(C_REF), .ARRAY_32(ARRAY_32), .ARRAY_64(ARRAY_64),
         .ARRAY_96(ARRAY_96), .ARRAY_127(ARRAY_127), .JITTER_SENSE(JITTER_SENSE),
-        .JITTER_REF(JITTER_REF), .SEED(SEED)
+        .JITTER_REF(JITTER_REF), .FLICKER_SENSE(FLICKER_SENSE), .FLICKER_REF(FLICKER_REF),
+        .SEED(SEED)
     ) analog (
         .electrode(electrode), .trim_sense(7'd64), .trim_ref(TRIM_REF[6:0]),
         .sense_clk(sense_clk), .ref_clk(ref_clk), .beat(beat)

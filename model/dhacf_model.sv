@@ -22,6 +22,10 @@ module dhacf_model #(
     parameter real JITTER_SENSE = 0.0,
     parameter real JITTER_REF = 0.0,
 
+    // flicker of each ring's frequency, h of S_y(f) = h / f (one-sided)
+    parameter real FLICKER_SENSE = 0.0,
+    parameter real FLICKER_REF = 0.0,
+
     // schmitt window as a share of the filtered swing
     parameter real HYSTERESIS = 0.25,
     parameter int SEED = 1
@@ -53,6 +57,12 @@ module dhacf_model #(
         period_ref = T0_REF + K_REF * c_ref;
     end
 
+    // flicker of each ring, as a fractional frequency
+    real flicker_sense, flicker_ref;
+
+    dhacf_flicker #(.H(FLICKER_SENSE), .SEED(SEED + 15485863)) sense_flicker (.y(flicker_sense));
+    dhacf_flicker #(.H(FLICKER_REF), .SEED(SEED + 32452843)) ref_flicker (.y(flicker_ref));
+
     // rings
     // Each half period draws its own share of the jitter, from a seed of its ring.
     integer seed_sense = SEED;
@@ -67,7 +77,7 @@ module dhacf_model #(
         sense_clk = 1'b0;
         #0.1;
         forever begin
-            half_period(period_sense, JITTER_SENSE, seed_sense);
+            half_period(period_sense / (1.0 + flicker_sense), JITTER_SENSE, seed_sense);
             sense_clk = ~sense_clk;
             if (sense_clk) sense_rise = $realtime;
         end
@@ -77,7 +87,7 @@ module dhacf_model #(
         ref_clk = 1'b0;
         #0.1;
         forever begin
-            half_period(period_ref, JITTER_REF, seed_ref);
+            half_period(period_ref / (1.0 + flicker_ref), JITTER_REF, seed_ref);
             ref_clk = ~ref_clk;
         end
     end

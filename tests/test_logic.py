@@ -158,7 +158,9 @@ def tools(tmp_path, monkeypatch):
 
 def test_run_prints_both_figures(tools, tmp_path, capsys):
     assert logic.main() == 0
-    assert capsys.readouterr().out.splitlines() == ["failures = 3", "unknown_outputs = 2424"]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["failures = 3", "unknown_outputs = 2424"]
+    assert lines[2].startswith("cpu_minutes = ") and len(lines) == 3
     assert (tmp_path / "run" / f"{logic.CELL}.v").is_file()
     assert (tmp_path / "run" / f"{logic.PRIMITIVE}.v").is_file()
 

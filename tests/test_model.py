@@ -93,11 +93,10 @@ def test_parse_noise_log():
     assert point.level == pytest.approx(0.7655388)
     assert point.gain == pytest.approx(-27.32581)
     assert point.current == pytest.approx(1.9e-4)
-    assert point.output_noise == pytest.approx(1.6276841477e-3)
 
 
 @pytest.mark.parametrize("log", [
-    NOISE_LOG.replace("onoise_total", "onoise_spectrum"),
+    NOISE_LOG.replace("load_current", "load"),
     NOISE_LOG.replace("-2.732581e+01", "nan-ish"),
     NOISE_LOG + "trip = 0.5\n",
     "",
@@ -129,30 +128,74 @@ def test_trip_slopes_needs_crossings():
         model.trip_slopes(time, node, 0.9, "rise", 0)
 
 
-def test_period_jitter_known_answer():
-    upper = model.TripPoint(level=0.8, gain=-20, output_noise=2e-3, current=1e-4)
-    lower = model.TripPoint(level=0.3, gain=-50, output_noise=1e-2, current=-1e-4)
-    vdd, temp = 1.2, 27
-    kt = model.BOLTZMANN * 300.15
-    # upper: R = 0.4 / 1e-4 = 4 kohm, C = 0.4 / (4e3 * 2e8) = 0.5 pF
-    # lower: R = 0.3 / 1e-4 = 3 kohm, C = 0.3 / (3e3 * 5e8) = 0.2 pF
-    expected = math.sqrt((1e-8 + kt / 0.5e-12) / 2e8**2 + (4e-8 + kt / 0.2e-12) / 5e8**2)
-    found = model.period_jitter(upper, lower, 2e8, 5e8, vdd, temp)
-    assert found == pytest.approx(expected, rel=1e-9, abs=0)
-    # the slopes belong to their own trip points
-    swapped = model.period_jitter(upper, lower, 5e8, 2e8, vdd, temp)
-    assert swapped != pytest.approx(found, rel=1e-2, abs=0)
+def curved_node(periods=6, points=4000):
+    # rises at 2e8 V/s up to 0.5 V and 4e8 V/s above, falls at 5e8 V/s above
+    # 0.5 V and 1e9 V/s below, between 0.3 and 0.8 V
+    legs = [(0.3, 0.5, 2e8), (0.5, 0.8, 4e8), (0.8, 0.5, -5e8), (0.5, 0.3, -1e9)]
+    durations = [(end - start) / slope for start, end, slope in legs]
+    period = sum(durations)
+    time = np.linspace(0, periods * period, points * periods)
+    phase = np.mod(time, period)
+    value = np.empty_like(time)
+    edge = 0.0
+    for (start, end, slope), duration in zip(legs, durations):
+        inside = (phase >= edge) & (phase < edge + duration)
+        value[inside] = start + slope * (phase[inside] - edge)
+        edge += duration
+    return time, value, 1 / period
 
 
-def test_period_jitter_refuses_a_flat_node():
-    point = model.TripPoint(level=0.8, gain=-20, output_noise=2e-3, current=1e-4)
-    with pytest.raises(model.ModelError):
-        model.period_jitter(point, point, 0.0, 1e8, 1.2, 27)
+def test_ring_noise_known_answer():
+    from dhacf import noise
+    time, node, frequency = curved_node()
+    upper = model.TripPoint(level=0.7, gain=-20, current=1e-4)
+    lower = model.TripPoint(level=0.4, gain=-20, current=-2e-4)
+    fits = (noise.NoiseFit(floor=1e-16, flicker=1e-10), noise.NoiseFit(floor=4e-16, flicker=3e-10))
+    ring = model.ring_noise(frequency, time, node, (upper, lower), fits, 27, 0)
+    # upper: arrival 4e8, start 5e8; lower: arrival 1e9, start 2e8
+    c_upper = 1 / 4e8 + 1 / 5e8
+    c_lower = 1 / 1e9 + 1 / 2e8
+    assert ring.h == pytest.approx((c_upper**2 * 1e-10 + c_lower**2 * 3e-10) * frequency**2,
+                                   rel=2e-3)
+    kt = noise.BOLTZMANN * 300.15
+    variance = (c_upper**2 * (1e-16 * frequency / 2 + kt / (1e-4 / 4e8))
+                + c_lower**2 * (4e-16 * frequency / 2 + kt / (2e-4 / 1e9)))
+    assert ring.jitter == pytest.approx(math.sqrt(variance), rel=2e-3)
+    assert ring.h0 == pytest.approx(2 * variance * frequency, rel=4e-3)
+    # the trip points keep their own spectra
+    swapped = model.ring_noise(frequency, time, node, (upper, lower), fits[::-1], 27, 0)
+    assert swapped.h != pytest.approx(ring.h, rel=0.05)
 
 
 def test_phase_noise_known_answer():
-    # 2 ps at 50 MHz: f^3 sigma^2 / df^2 = 1.25e23 * 4e-24 / 1e12 = 5e-13
-    assert model.phase_noise_dbc(2e-12, 50e6) == pytest.approx(10 * math.log10(5e-13))
+    # 50 MHz, h0 = 1e-15, h = 1e-9: at 1 MHz flicker adds 1e-15 to the white 1e-15
+    ring = model.RingNoise(frequency=50e6, h0=1e-15, h=1e-9, jitter=0.0)
+    assert model.phase_noise_dbc(ring, 1e6) == pytest.approx(
+        10 * math.log10(2.5e15 * 2e-15 / 2e12))
+    # ten times closer in: 1/f^3 below the corner, 30 dB a decade
+    assert model.phase_noise_dbc(ring, 1e3) - model.phase_noise_dbc(ring, 1e4) == pytest.approx(
+        30, abs=0.05)
+
+
+def test_count_variance_of_flicker():
+    # flicker fm: 20 consecutive gates spread by N ln N / (N - 1) h in y
+    h = 1e-9
+    rings = [model.RingNoise(50e6, 0.0, h, 0.0), model.RingNoise(52e6, 0.0, h, 0.0)]
+    found = model.count_variance(rings, 50000, 0.96)
+    expected = (50000 * 0.96)**2 * 2 * 20 * math.log(20) / 19 * h
+    assert found == pytest.approx(expected, rel=0.08)
+    # both rings count, each by its own level
+    one = model.count_variance(rings[:1], 50000, 0.96)
+    assert found == pytest.approx(2 * one, rel=1e-6)
+    louder = [model.RingNoise(50e6, 0.0, 4 * h, 0.0)]
+    assert model.count_variance(louder, 50000, 0.96) == pytest.approx(4 * one, rel=1e-6)
+
+
+def test_count_variance_of_white_jitter():
+    # white fm averages down: h0 / (2 tau) for each gate
+    rings = [model.RingNoise(50e6, 2e-16, 0.0, 0.0)]
+    assert model.count_variance(rings, 50000, 1.0) == pytest.approx(
+        50000**2 * 2e-16 / 2e-3, rel=0.01)
 
 
 def test_resolution_known_answer():

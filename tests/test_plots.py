@@ -135,3 +135,49 @@ def test_where_text():
 def test_model_figures_needs_each_figure():
     with pytest.raises(plots.PlotError, match="code"):
         plots.model_figures({"tt": {"f_ref_mhz": 56.1}})
+
+
+SHARES = {"upper_share_10hz_xring_xn1": 0.47, "upper_share_10hz_xring_xn3": 0.14,
+          "upper_share_10hz_xring_xn2": 0.24, "upper_share_1mhz_xring_xp1": 0.41,
+          "lower_share_10hz_xring_xp2": 0.37, "lower_share_1mhz_xring_xp2": 0.5,
+          "lower_share_1mhz_xring_xn1": 0.21}
+
+
+def test_contributions_in_falling_order():
+    table = plots.contributions(SHARES)
+    assert "upper        10 Hz      xring.xn1 47%, xring.xn2 24%, xring.xn3 14%" in table
+    assert "lower        1 MHz      xring.xp2 50%, xring.xn1 21%" in table
+
+
+def test_contributions_need_every_trip_point():
+    shares = {name: value for name, value in SHARES.items() if not name.startswith("lower_share_10hz")}
+    with pytest.raises(plots.PlotError, match="lower"):
+        plots.contributions(shares)
+
+
+NOISE = {"frequency_sense_mhz": 54.0, "frequency_ref_mhz": 56.0, "h_sense": 5e-10,
+         "h_ref": 5e-10, "h0_sense": 2e-15, "h0_ref": 2e-15, "jitter_sense_ps": 4.0,
+         "jitter_ref_ps": 4.0, "sensitivity_khz_per_ff": 64.0,
+         "count_error_sigma_quantization": 0.43, "f_ref_mhz": 56.0, "f_s_mhz": 53.8}
+
+
+def test_resolution_against_gate():
+    gates = np.array([0.1e-3, 1e-3, 10e-3])
+    parts = plots.resolution_against_gate(NOISE, gates)
+    # quantization: 3 * 0.43 counts at 64 counts a fF and 1 ms, ten times less a count at 0.1 ms
+    assert parts["quantization"] == pytest.approx([201.6, 20.16, 2.016], rel=1e-3)
+    # flicker: the same attofarads at every gate, 3 sqrt(2 x 3.15 h) 56e3 x 0.96 counts at 1 ms
+    counts = 3 * np.sqrt(2 * 20 * np.log(20) / 19 * 5e-10) * 56e3 * 53.8 / 56.0
+    assert parts["flicker"][1] == pytest.approx(counts / 64e-3, rel=0.03)
+    assert parts["flicker"] == pytest.approx(parts["flicker"][1], rel=0.05)
+    # white jitter falls as the square root of the gate
+    assert parts["white"][0] / parts["white"][2] == pytest.approx(10, rel=0.02)
+    assert parts["all"] == pytest.approx(np.sqrt(parts["flicker"]**2 + parts["white"]**2
+                                                 + parts["quantization"]**2))
+
+
+def test_resolution_against_gate_needs_the_noise():
+    figures = dict(NOISE)
+    del figures["h_ref"]
+    with pytest.raises(plots.PlotError, match="h_ref"):
+        plots.resolution_against_gate(figures, np.array([1e-3]))
