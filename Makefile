@@ -9,7 +9,7 @@ TRIM_ARRAY := build/trim_array
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup layout picture wiring chain model logic flow plots ripple_steps unit signoff pending test trim_step trim_probe crossings clean
+.PHONY: all setup layout picture wiring chain model logic flow plots cost ripple_steps unit signoff pending test trim_step trim_probe crossings clean
 
 all: test
 
@@ -62,6 +62,10 @@ flow:
 RUN ?= build/signoff/dhacf
 plots: setup
 	$(PYTHON) -m dhacf.plots $(RUN) doc --name "$(RUN_NAME)" --datasheet doc/datasheet.rst
+
+# CPU time of a signoff output folder by bench and corner, from each bench's own figure
+cost:
+	$(PYTHON) -m dhacf.cost $(RUN)
 
 unit: setup $(SPICEINIT)
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests

@@ -342,3 +342,30 @@ a count in each gate stayed the same, every count was equal and the resolution
 came out 0 aF, which hides the quantization. The electrode now steps by a
 twentieth of a count after each gate, and the resolution is the spread of each
 count's error against the model's own count at that electrode.
+
+Model runs of mixed length
+--------------------------
+
+With the fit runs cut to five periods of the slower ring after a first run of
+140 ns, the model missed the transistors by 0.24% at typical, against 0.005%
+when every run was 160 ns (``signoff sim`` of the model bench at tt on the
+extracted core). The model takes each ring's period from several runs, and the
+numerical error of a period, about 1e-4 of it, depends on the run's length and
+settling window, so it no longer cancelled in the beat. Every transistor run of
+the model bench is now 140 ns with the same settling window, and the same
+bench gave 0.055%.
+
+Trim search that trusted a distant secant
+-----------------------------------------
+
+The first cut of the three-run trim search stopped as soon as the secant
+through the two codes nearest the target pointed at a code already measured.
+On a stand-in of the drawn array with a short step at every carry into bit 4
+(``tests/test_trim.py``) it picked code 112 where 111 was nearer, because the
+secant ran from code 64 and averaged the steps of 48 codes. The search now
+keeps a code only when the target lies within a third of a step of it, since no
+step of the drawn array is under two thirds of the mean step about it, and
+otherwise measures its neighbour on the target's side. On the same stand-in
+it finds the nearest code at every target from code 20 to 113, with 2.6
+measurements on average where the ratio falls by the drawn slope and 3.2 where
+it falls 15% faster or slower, and never more than 4.
