@@ -70,8 +70,20 @@ cost:
 unit: setup $(SPICEINIT)
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, so the short ones take no wall time of their
+# own, and each log is printed whole once all have ended.
 signoff: setup layout
-	@for config in $(CHECKS); do echo "== $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@for config in $(CHECKS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff/$$name.log build/signoff/$$name.status; \
+		(signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
+	done; wait; \
+	status=0; \
+	for config in $(CHECKS); do \
+		name=$$(basename $$config .toml); echo "== $$config"; cat build/signoff/$$name.log; \
+		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || { echo "== signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -36,9 +36,11 @@ CHAIN_DECK = ROOT / "benches" / "chain.sp"
 # start-up, a first run to 1.3 us, which holds every start seen so far, and
 # only if a ring has not started by then a second one just past 2 us, so a late
 # start is still measured and a ring that never starts is reported above 2 us
+# A running ring holds the step far below the limit, so the limit only sets the
+# cost of a quiet supply ramp or a dead ring.
 START_DECK = ROOT / "benches" / "start.sp"
 START_STOPS = (1.3e-6, 2.05e-6)
-START_STEP = 100e-12
+START_STEP = 400e-12
 
 # square ripple, peak to peak, at the bench supply
 RIPPLE_VOLTS = 0.05

@@ -288,16 +288,11 @@ def bench_model(condition):
     for code, value in zip(KNOTS[1:], model.table[1:]):
         bench.report(f"array_{code}_ff", value * 1e15)
 
-    # the model's own trim and a transistor run at its code, beside the noise runs
-    code = model.trim_code()
-    with ThreadPoolExecutor(3) as pool:
-        check = pool.submit(trim.measure_pair, code, ELECTRODE, condition.folder / "check",
-                            condition.header, condition.netlist, max_step_s=bench.PAIR_STEP,
-                            **bench.PAIR_FIRST)
+    # noise of stage 1 at both trip points
+    with ThreadPoolExecutor(2) as pool:
         trips = [pool.submit(noise_run, condition, level, max(frequencies["code64"]) / 2)
                  for level in (1, 0)]
         (upper, upper_spectrum), (lower, lower_spectrum) = (run.result() for run in trips)
-        f_ref, f_s = check.result()
 
     # stage 1 at both trip points, input-referred
     bench.report("upper_trip_v", upper.level)
@@ -323,22 +318,29 @@ def bench_model(condition):
     bench.report("phase_noise_ref_dbc_1khz", phase_noise_dbc(rings["ref"], 1e3))
     bench.report("phase_noise_ref_dbc_1mhz", phase_noise_dbc(rings["ref"], 1e6))
 
-    # The electrode steps by a twentieth of a count after each gate, so the
-    # fraction of a count that a gate cannot show is spread over the gates and
-    # the spread holds the quantization, as for particles of any size. The quiet
-    # run gives the beat and the quantization alone, the noisy one a record.
+    # The model picks its own code, and the transistors run at that code beside
+    # the model's gates. The electrode steps by a twentieth of a count after each
+    # gate, so the fraction of a count that a gate cannot show is spread over the
+    # gates and the spread holds the quantization, as for particles of any size.
+    # The quiet run gives the beat and the quantization alone, the noisy one a
+    # record.
+    code = model.trim_code()
     gate_cycles = trim.gate_cycles(1 / model.period_ref(code), GATE_S)
     per_farad = model.counts_per_farad(code, gate_cycles)
     step = 1 / (GATES * per_farad)
     expected = [model.count(code, gate_cycles, ELECTRODE + gate * step) for gate in range(GATES)]
     noisy = dict(jitter_ref=rings["ref"].jitter, jitter_sense=rings["sense"].jitter,
                  flicker_ref=rings["ref"].h, flicker_sense=rings["sense"].h)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        check = pool.submit(trim.measure_pair, code, ELECTRODE, condition.folder / "check",
+                            condition.header, condition.netlist, max_step_s=bench.PAIR_STEP,
+                            **bench.PAIR_FIRST)
         quiet = pool.submit(run_gates, condition.folder / "gates_quiet", model, code, gate_cycles,
                             0.0, 0.0, seed=1, electrode_step=step)
         record = pool.submit(run_gates, condition.folder / "gates", model, code, gate_cycles,
                              seed=1, electrode_step=step, **noisy)
         (quiet_counts, beat), (counts, _) = quiet.result(), record.result()
+        f_ref, f_s = check.result()
     quantization = count_errors(quiet_counts, expected)
     errors = count_errors(counts, expected)
 
