@@ -88,7 +88,10 @@ signoff: setup layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit signoff pending
+# the unit tests run beside the configurations, and the pending list comes last
+test:
+	$(MAKE) -j 2 unit signoff
+	$(MAKE) pending
 
 # extracted trim array: capacitance and step against code, typical, outside CI
 # The array is drawn alone with its port labels by the same script.

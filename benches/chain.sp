@@ -17,7 +17,7 @@ vground vss 0 0
 
 * With the default tolerances the chain stops on a timestep too small at vdd,
 * at a point that moves with the step limit and the run length.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 trtol=1 klu
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 .tran {step} {stop} 0 {step}
 
 .control

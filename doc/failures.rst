@@ -113,9 +113,13 @@ fell on a snap of a Schmitt loop. Those loops had internal nodes with no
 capacitance beyond the devices' own. Raising ``itl4`` or halving the step limit
 did not help. Two changes ran every failing deck to its end: estimated wire
 loads on the internal nodes of both Schmitt circuits (0.5 to 1 fF), and
-``trtol=1`` in the chain deck, which costs about a fifth more time. Both are
+``trtol=1`` in the chain deck, which costs about a fifth more time. Both were
 kept, with ``abstol=1e-10 vntol=1e-5 rshunt=1e12`` besides ``method=gear
-reltol=1e-4``.
+reltol=1e-4``. Once the decks solved with KLU, CI's chain decks of every corner
+and both ripple decks ran to their end without ``trtol=1`` (scratch copies of
+the decks of the CI run at 7299226), 22 to 40% faster, so it was taken out.
+The beat error moved by 0.03 points at most, the power by 0.2% at most, and
+the ripple figure from 0.71% to 1.21%.
 
 Merged trim switches changed the step
 -------------------------------------
