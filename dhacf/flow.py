@@ -177,7 +177,11 @@ def run_flow(folder, flow_home):
     shutil.rmtree(work, ignore_errors=True)
     command = [tool("make"), "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
-    run(command, folder / "flow.log", cwd=folder, what="the flow")
+    # The flow's steps must run in order, so a calling make's job slots are not
+    # handed on to it.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    run(command, folder / "flow.log", cwd=folder, env=env, what="the flow")
     tail = Path(PLATFORM) / DESIGN / "base"
     return work / "results" / tail, work / "reports" / tail, work / "logs" / tail
 

@@ -20,6 +20,7 @@ COUNTER = [ROOT / "rtl" / "dhacf_counter.sv", ROOT / "rtl" / "dhacf_clock_gate.s
 ELECTRODE = bench.ELECTRODE
 GATE_S = 1e-3
 GATES = 20
+QUIET_SHORTER = 10
 
 # fit runs: reference code, sensing code, electrode
 # The reference ring is read at the knots of the array table, the sensing ring
@@ -322,26 +323,31 @@ def bench_model(condition):
     # the model's gates. The electrode steps by a twentieth of a count after each
     # gate, so the fraction of a count that a gate cannot show is spread over the
     # gates and the spread holds the quantization, as for particles of any size.
-    # The quiet run gives the beat and the quantization alone, the noisy one a
-    # record.
+    # The noisy run gives a record of 1 ms gates. The quiet run gives the beat and
+    # the quantization alone, with gates of a tenth of the length, because a
+    # count's quantization does not depend on the gate's length.
     code = model.trim_code()
     gate_cycles = trim.gate_cycles(1 / model.period_ref(code), GATE_S)
     per_farad = model.counts_per_farad(code, gate_cycles)
     step = 1 / (GATES * per_farad)
     expected = [model.count(code, gate_cycles, ELECTRODE + gate * step) for gate in range(GATES)]
+    quiet_cycles = round(gate_cycles / QUIET_SHORTER)
+    quiet_step = 1 / (GATES * model.counts_per_farad(code, quiet_cycles))
+    quiet_expected = [model.count(code, quiet_cycles, ELECTRODE + gate * quiet_step)
+                      for gate in range(GATES)]
     noisy = dict(jitter_ref=rings["ref"].jitter, jitter_sense=rings["sense"].jitter,
                  flicker_ref=rings["ref"].h, flicker_sense=rings["sense"].h)
     with ThreadPoolExecutor(3) as pool:
         check = pool.submit(trim.measure_pair, code, ELECTRODE, condition.folder / "check",
                             condition.header, condition.netlist, max_step_s=bench.PAIR_STEP,
                             **bench.PAIR_FIRST)
-        quiet = pool.submit(run_gates, condition.folder / "gates_quiet", model, code, gate_cycles,
-                            0.0, 0.0, seed=1, electrode_step=step)
+        quiet = pool.submit(run_gates, condition.folder / "gates_quiet", model, code, quiet_cycles,
+                            0.0, 0.0, seed=1, electrode_step=quiet_step)
         record = pool.submit(run_gates, condition.folder / "gates", model, code, gate_cycles,
                              seed=1, electrode_step=step, **noisy)
         (quiet_counts, beat), (counts, _) = quiet.result(), record.result()
         f_ref, f_s = check.result()
-    quantization = count_errors(quiet_counts, expected)
+    quantization = count_errors(quiet_counts, quiet_expected)
     errors = count_errors(counts, expected)
 
     # expected spread: the rings' noise from their sections and white parts, and

@@ -157,3 +157,14 @@ def test_failed_flow_exits_non_zero(monkeypatch, tmp_path, capsys):
     assert flow.main() == 1
     error = capsys.readouterr().err
     assert "the flow failed" in error and "routing stopped" in error
+
+
+def test_flow_gets_no_job_slots_of_a_calling_make(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setattr(flow, "run", lambda command, log, cwd, env=None, what=None:
+                        seen.update(env=env))
+    flow.run_flow(tmp_path, tmp_path)
+    assert "MAKEFLAGS" not in seen["env"] and "MAKELEVEL" not in seen["env"]
+    assert seen["env"]["PATH"] == flow.os.environ["PATH"]
