@@ -75,22 +75,22 @@ over code 0, as the model fitted it on the extracted core.
 
 .. characteristics-array begin
 
-Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at 2f0246d.
+Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at 07a3d12.
 
 ====  ==================
 code  capacitance (fF)
 ====  ==================
 0     0.0
 32    49.2
-64    97.2
-96    134.7
+64    97.3
+96    134.8
 127   171.0
 ====  ==================
 
 .. characteristics-array end
 
 The trim procedure picked these reference codes in the CI run of ``.ci/run``
-at 2f0246d, on the extracted core. The nominal code is the chain bench's, and
+at 07a3d12, on the extracted core. The nominal code is the chain bench's, and
 the range is the trim bench's over 10 fixed-seed mismatch samples.
 
 ======  ============  =====================
@@ -133,12 +133,18 @@ Trim procedure
 
 The production procedure (``dhacf/trim.py``) measures ``ref_clk`` and
 ``sense_clk`` with the macro's own loads. It reads the beat-to-reference ratio
-(f_ref - f_s)/f_ref at codes 64 and 96 of ``trim_ref``, interpolates the code
-for a ratio of 0.04, measures that code and its neighbours, steps again with
-the local slope where the curve bows, and keeps the code nearest 0.04. It then
-steps the electrode by 4 fF at that code and reports the residual and the
-offset before trim in electrode femtofarads, and ``gate_cycles`` as the
-reference frequency times 1 ms, which it refuses above 262,143.
+(f_ref - f_s)/f_ref at code 64 of ``trim_ref`` and takes a first guess from
+the drawn array's slope, about 1.8e-3 a code below 64 and 1.4e-3 above. It
+then measures the code that a secant through the two codes nearest 0.04 points
+to, until that code has been measured. The nearest code is kept once the ratio
+there lies within a third of a step of 0.04, because no step of the drawn array
+is under two thirds of the mean step about it, and otherwise once its
+neighbour on the other side of 0.04 has been measured too. This takes three
+measurements at most conditions and four at the rest. It then steps the
+electrode by 4 fF at that code and reports the residual and the offset before
+trim in electrode femtofarads, the step between the chosen code and the
+nearest other code measured, and ``gate_cycles`` as the reference frequency
+times 1 ms, which it refuses above 262,143.
 
 Electrical characteristics
 --------------------------
@@ -155,7 +161,7 @@ each row runs at.
 
 .. characteristics begin
 
-Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 2f0246d.
+Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 07a3d12.
 
 .. list-table::
    :header-rows: 1
@@ -170,17 +176,17 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 2f0246d.
      - corners
      - source
    * - beat at the Schmitt output against f_ref - f_s, trimmed, 330 fF electrode
-     - 0.00989
-     - 0.00989
-     - 0.00989
+     - 0.0661
+     - 0.0661
+     - 0.0661
      - %
      - at most 1
      - met
      - tt
      - extracted core
    * - beat at the Schmitt output against f_ref - f_s, trimmed, 330 fF electrode
-     - 0.00989
-     - 0.00989
+     - 0.0365
+     - 0.0661
      - 0.204
      - %
      - at most 1
@@ -189,62 +195,62 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 2f0246d.
      - extracted core
    * - both rings swing rail to rail, from the start of a 1 us supply ramp
      - 0.891
-     - 0.907
-     - 0.935
+     - 0.906
+     - 0.934
      - us
      - at most 2
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - beat change for a 4 fF step on the sensing electrode, trimmed
-     - 48
+     - 47.9
      - 
-     - 84.9
+     - 85.4
      - kHz/fF
      - at least 40
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - beat-to-reference ratio moves from 1.08 to 1.32 V
-     - 1.35
-     - 1.37
-     - 1.76
+     - 1.2
+     - 1.2
+     - 1.83
      - %
      - at most 3
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - beat shift with 50 mV square ripple at 20 MHz on the supply
-     - 0.475
-     - 0.475
-     - 0.475
+     - 1.21
+     - 1.21
+     - 1.21
      - %
      - at most 5
      - met
      - tt
      - extracted core
    * - residual after trim, electrode-equivalent, fixed-seed mismatch
-     - 0.0356
+     - 0.042
      - 
-     - 0.945
+     - 0.944
      - fF
      - at most 1
      - met
      - slow, fast, 20 samples
      - extracted core
    * - offset before trim, electrode-equivalent, reported
-     - 14
+     - 14.1
      - 
-     - 51.1
+     - 51.3
      - fF
      - reported
      - reported
      - slow, fast, 20 samples
      - extracted core
    * - 3-sigma resolution over the 1 ms gate, quantization included, model
-     - 15.6
-     - 20
-     - 25.1
+     - 103
+     - 137
+     - 188
      - aF
      - at most 200
      - met
@@ -260,9 +266,9 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 2f0246d.
      - tt
      - extracted core
    * - model beat frequency against the transistors at the same corner
-     - 0.0052
-     - 0.0052
-     - 0.237
+     - 0.0573
+     - 0.0573
+     - 0.255
      - %
      - at most 3
      - met
@@ -314,18 +320,18 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 2f0246d.
      - tt
      - routed counter
    * - beat-to-reference ratio moves from -40 to 125 C
-     - 8.03
-     - 8.89
-     - 9.68
+     - 7.94
+     - 9.05
+     - 9.76
      - %
      - at most 5 (stretch)
      - missed, stretch
      - tt, slow, fast, xff, xss
      - extracted core
    * - supply_ratio on fixed-seed mismatch samples, each trimmed at its own corner
-     - 0.191
+     - 0.486
      - 
-     - 3.64
+     - 3.6
      - %
      - at most 3
      - open
@@ -348,7 +354,7 @@ core and checked against a transistor run at the code that the model picks.
 
 .. characteristics-model begin
 
-Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 2f0246d.
+Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 07a3d12.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +384,7 @@ Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 2
      - kHz
      - 2.2e+03
      - 1.75e+03
-     - 2.69e+03
+     - 2.68e+03
      - 2.28e+03
      - 2.1e+03
    * - beat at that code, model
@@ -390,39 +396,18 @@ Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 2
      - 2.11e+03
    * - sensitivity at 330 fF, model
      - kHz/fF
-     - 64.8
+     - 64.7
      - 50.9
-     - 75.7
-     - 68.3
+     - 75.3
+     - 68.4
      - 58.5
    * - sensing period slope k
      - ps/fF
      - 22.2
      - 29.7
-     - 17.9
-     - 22
+     - 17.8
+     - 22.1
      - 22.5
-   * - period jitter, sensing ring, estimate
-     - ps rms
-     - 2.17
-     - 2.15
-     - 3.03
-     - 1.99
-     - 2.58
-   * - period jitter, reference ring, estimate
-     - ps rms
-     - 2.11
-     - 2.15
-     - 2.79
-     - 2
-     - 2.41
-   * - reference phase noise at 1 MHz, estimate
-     - dBc/Hz
-     - -121
-     - -125
-     - -116
-     - -122
-     - -120
    * - stage-1 upper trip point
      - V
      - 0.766
@@ -437,19 +422,182 @@ Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 2
      - 0.346
      - 0.342
      - 0.294
+   * - upper trip point flicker at 1 Hz, input-referred, estimate
+     - uV/sqrt(Hz)
+     - 10.5
+     - 8.88
+     - 12.9
+     - 9.28
+     - 12.6
+   * - lower trip point flicker at 1 Hz, input-referred, estimate
+     - uV/sqrt(Hz)
+     - 13.6
+     - 10.5
+     - 19.2
+     - 12.8
+     - 15.5
+   * - flicker level h of the sensing ring, S_y = h/f, estimate
+     - 
+     - 4.79e-10
+     - 2.68e-10
+     - 8.66e-10
+     - 4.49e-10
+     - 5.75e-10
+   * - flicker level h of the reference ring, S_y = h/f, estimate
+     - 
+     - 4.67e-10
+     - 2.68e-10
+     - 8.18e-10
+     - 4.49e-10
+     - 5.41e-10
+   * - Allan deviation of the reference ring at 1 ms, estimate
+     - ppm
+     - 25.3
+     - 19.4
+     - 33.5
+     - 24.8
+     - 27.2
+   * - white period jitter, sensing ring, estimate
+     - ps rms
+     - 4.12
+     - 14.8
+     - 3.55
+     - 3.1
+     - 5.46
+   * - white period jitter, reference ring, estimate
+     - ps rms
+     - 4.01
+     - 14.8
+     - 3.36
+     - 3.1
+     - 5.14
+   * - reference phase noise at 1 kHz, estimate
+     - dBc/Hz
+     - -31.4
+     - -36.1
+     - -27
+     - -31.6
+     - -30.9
+   * - reference phase noise at 1 MHz, estimate
+     - dBc/Hz
+     - -115
+     - -108
+     - -112
+     - -116
+     - -113
+   * - Allan deviation of the beat at 1 ms, estimate
+     - Hz
+     - 1.98e+03
+     - 1.13e+03
+     - 3.24e+03
+     - 1.95e+03
+     - 2.06e+03
+   * - resolution, flicker alone, expected
+     - aF
+     - 136
+     - 99.6
+     - 188
+     - 129
+     - 154
+   * - resolution, quantization alone
+     - aF
+     - 18.3
+     - 24.8
+     - 15.7
+     - 19.5
+     - 19.6
+   * - resolution, one seeded record of 20 gates
+     - aF
+     - 122
+     - 92.3
+     - 171
+     - 120
+     - 133
+   * - resolution, expected, all three
+     - aF
+     - 137
+     - 103
+     - 188
+     - 131
+     - 155
 
 .. characteristics-model end
 
-The jitter and phase noise are estimates. ngspice has no periodic noise
-analysis, so the model takes stage 1's own noise from ``.noise`` on the
-schematic stage biased at each trip point with the loop opened, adds the
-loaded node's kT/C, and divides by the node's slope at that trip point in a
-run of the extracted core. The phase noise follows from L(df) = f0³·σ_T²/df²,
-the ring-oscillator relation for white noise. The resolution is three times the
-standard deviation of the count's error over 20 back-to-back 1 ms gates of the
-model with this jitter, with the electrode stepped by a twentieth of a count
-after each gate so that quantization is included, converted with the model's
-own sensitivity.
+Noise and resolution
+--------------------
+
+The reading is the beat counted in one gate, and the resolution is three
+standard deviations of 20 consecutive readings. Three sources set it: the
+count's quantization, white period jitter of each ring, which averages down
+over the 40,000 to 70,000 periods of a gate, and flicker noise of the devices
+that decide stage 1's trip points, which does not. Flicker gives each ring's
+fractional frequency y a spectrum S_y(f) = h/f, whose Allan deviation
+sqrt(2 ln2 h) is the same for every gate length, and the two rings wander
+independently.
+
+Every noise figure is an estimate. ngspice has no periodic noise analysis, so
+the model bench runs ``.noise`` on the schematic stage 1, held open-loop at each
+trip point, from 1 Hz to half the reference frequency, and fits the
+input-referred spectrum as a white floor and a flicker part, S(f) = A + B/f. A
+trip point that moves by one volt moves the period by the inverse of the loaded
+node's slope where it arrives there plus the inverse of its slope where the
+next swing leaves it, both read from a run of the extracted core at mid-code.
+Each ring's S_y is the sum over both trip points of that sensitivity squared
+times the spectrum, over the period squared. The white period jitter adds the
+loaded node's kT/C to the sampled white floor. At slow the stage's gain falls
+from about 150 kHz, the input-referred density rises again towards f_ref/2,
+and the fitted floor, and with it the white jitter, reads about five times the
+typical one, so it is an upper estimate there. White jitter is a small part of
+the resolution at every corner. The rppd resistor's own 1/f
+noise was found about a hundredth of the trip points' at 10 Hz at typical
+(a scratch ``.noise`` run of the resistor alone) and is left out.
+
+The real-number model carries each ring's white jitter and a seeded flicker
+process in its frequency, nine first-order sections from 1 Hz to 10 kHz that
+sum to h/f within 3% from 10 Hz to 1 kHz. The resolution row is the expected
+spread of 20 gates: the flicker and white parts computed from the model's own
+spectrum with the N-sample variance of 20 contiguous gates, and the
+quantization from a run of the model without noise, with the electrode
+stepped by a twentieth of a count after each gate. One seeded record of 20
+gates scatters by about 25% about that value and is printed beside it.
+
+The devices with the largest share of stage 1's output noise at typical are
+stage 1's own. xn1 and xn2 lead at the upper trip point and xp1 and xp2 at the
+lower, and no tap-buffer device comes among the first three at any corner of
+the CI run.
+
+.. characteristics-noise begin
+
+Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of CI run of .ci/run at 07a3d12, an estimate from .noise.
+
+===========  =========  ==============================================
+trip point   frequency  largest devices (share of output noise)
+===========  =========  ==============================================
+upper        10 Hz      xring.xn1 47%, xring.xn2 24%, xring.xn3 14%
+upper        1 MHz      xring.xp1 41%, xring.xn2 32%, xring.xn1 18%
+lower        10 Hz      xring.xp2 37%, xring.xp1 36%, xring.xp3 19%
+lower        1 MHz      xring.xp2 50%, xring.xn1 21%, xring.xp1 16%
+===========  =========  ==============================================
+
+.. characteristics-noise end
+
+The resolution row reads 103 to 188 aF over the five corners in the CI run of
+``.ci/run`` at 07a3d12 (the model's table above), within the 200 aF limit at
+each, and flicker alone gives 100 to 188 aF of it. The hot corners are the
+worst, because stage 1's flicker grows with temperature.
+
+The phase noise of each ring follows from L(f) = f0²·S_y(f)/(2f²). It falls as
+1/f³ below the corner where h/f meets the white part and as 1/f² above it.
+Close to the carrier, where the estimate passes -10 dBc/Hz, the small-angle
+relation no longer holds and the line broadens instead.
+
+.. image:: phase_noise.png
+
+Flicker sets the resolution at every gate length of interest. Its spread is
+the same number of attofarads for any gate, while quantization falls as the
+gate grows and white jitter as its square root.
+
+.. image:: resolution_vs_gate.png
 
 Curves
 ------

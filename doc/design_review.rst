@@ -440,3 +440,99 @@ The figures below are from the CI run of ``.ci/run`` on a clean clone at
      - CI supply, 5 samples at slow and at fast
      - 3.64% at slow and 3.08% at fast against 3%, down from 7.14% and
        8.58% once the tap buffer's phases were matched. The row stays open.
+
+Findings past the specification
+-------------------------------
+
+The source is the third table of the Design review of the dhacf plan, from the
+review of the flicker-limited resolution, the quieter ring, the regulated ring
+supply and the four-electrode array. DR15 and DR18 are built here, and the
+others stand open with the part that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix as built, or the part that will build it
+     - test or run
+   * - DR14
+     - Sensitivity in the array when each channel's sensing array must also
+       carry the process offset: about 41 kHz/fF at slow and 125 C on the
+       nominal die, 38.5 to 40 on the worst sample.
+     - high
+     - Open. Two-level trim, the reference array for the process part and
+       each five-bit sensing array for its channel's mismatch, comes with
+       the five-bit sensing array and the array.
+     - the sense bench at slow, 125 C on one array channel at the trimmed
+       code of the largest-offset sample (not built)
+   * - DR15
+     - Resolution limited by stage 1's flicker, which grows as 1/V on a
+       lower ring supply: about 110 to 195 aF at 1.2 V from the review's
+       own estimate, with one seeded record scattering by 25%.
+     - high
+     - The noise bench runs ``.noise`` at both trip points from 1 Hz to
+       f_ref/2 and prints the three largest devices at 10 Hz and 1 MHz.
+       The model carries each ring's flicker as nine seeded sections, and
+       the resolution row reads the expected spread of 20 gates, with the
+       seeded record, the flicker part, the quantization part and the
+       beat's Allan deviation printed beside it. The ring supply stays at
+       vdd until the regulator, which must hold it at 1.00 V or more.
+     - CI model bench at every corner (figures below)
+   * - DR16
+     - Start-up with a regulated ring supply: the start bench counts rises
+       past 0.9 vdd, which a tap on a 1.00 V rail never reaches.
+     - high
+     - Open, with the regulated ring supply: the start bench then measures
+       the taps against the ring's own supply.
+     - the start bench with the reference and regulator (not built)
+   * - DR17
+     - Standby of a ring stopped by en, with one Schmitt feedback leg
+       conducting from rail to rail in either rest state of the node.
+     - high
+     - Open, with the array: en opens stage 1's feedback leg, and the
+       reference ring gets its own enable.
+     - a standby transient at fast with scan low (not built)
+   * - DR18
+     - CI time: about 339 core-minutes before the array, about twelve hours
+       on two cores once the array's rows are added.
+     - high
+     - ``.ci/run`` prints its own core-minutes. Each bench prints its CPU
+       time, and ``make cost`` tabulates a run by bench and corner. Pair
+       runs a trim went from five to eight down to three or four, pair runs
+       from six periods to five, chain runs from 6.6 beat periods to 4.1,
+       the start run stops at 1.3 us once both rings have started, and the
+       transient decks solve with KLU. Every row, corner, sample and fault
+       is kept.
+     - the CI run's printed core-minutes and the cost table in the README
+
+Flicker and the cost of CI
+--------------------------
+
+The figures below are from the CI run of ``.ci/run`` on a clean clone at
+07a3d12 (1418 s, 178.1 core-minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - id
+     - run
+     - outcome
+   * - DR15
+     - CI model bench at every corner
+     - Stage-1 flicker at 1 Hz, input-referred, 8.9 to 12.9 uV/sqrt(Hz) at
+       the upper trip point and 10.5 to 19.2 at the lower. Resolution with
+       flicker, expected over 20 gates, 137 aF at tt, 103 at slow, 188 at
+       fast, 131 at xff and 155 at xss (limit 200 aF, target 140 aF after
+       the quieter ring), against 15.6 to 25.1 aF without flicker before.
+       The seeded records read 92 to 171 aF. Stage 1's own devices carry
+       the largest shares at both trip points.
+   * - DR18
+     - CI wall time and CPU time, printed by ``.ci/run``
+     - 1418 s and 178.1 core-minutes, against 2541 s and about 340
+       core-minutes before, with every row, corner, sample and fault kept.
+       Earlier whole runs of the same work took 1517 s and 185.8
+       core-minutes, and 1439 s and 179.0.

@@ -39,7 +39,7 @@ first, with a 330 fF electrode. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives), with
 the crossings xff (ff, 1.32 V, -40 C, wcs) and xss (ss, 1.08 V, 125 C, bcs) as
 corners of the configuration too. Every figure comes from the CI run of
-`.ci/run` on a clean clone at 2f0246d (`signoff run signoff/dhacf.toml`).
+`.ci/run` on a clean clone at 07a3d12 (`signoff run signoff/dhacf.toml`).
 signoff's own table marks the analog runs "schematic", because part of the
 chain is; the cells.spice of each run holds the extracted ro_pair. The model
 rows come from the real-number model fitted at each corner on the extracted
@@ -49,37 +49,60 @@ max.
 
 | row | limit | tt | slow | fast | xff | xss |
 |---|---|---|---|---|---|---|
-| function: beat error, two edges per beat | 1% | 0.010% | 0.043% | 0.204% | 0.011% | 0.059% |
+| function: beat error, two edges per beat | 1% | 0.066% | 0.037% | 0.173% | 0.043% | 0.204% |
 | startup | 2 us | 0.91 us | 0.89 us | 0.92 us | 0.91 us | 0.93 us |
-| sensitivity at -40 C / 125 C, kHz/fF | 40 | 64.7 / 61.4 | 50.5 / 48.0 | 84.9 / 76.8 | 68.4 / 62.9 | 62.6 / 58.6 |
-| supply_ratio, 1.08 to 1.32 V | 3% | 1.37% | 1.76% | 1.60% | 1.35% | 1.52% |
-| supply_ratio_mismatch, 5 samples (open) | 3% | | 3.64% | 3.08% | | |
-| ripple, 50 mV at 20 MHz | 5% | 0.48% | | | | |
-| trim_residual, 10 samples | 1 fF | | 0.94 fF | 0.59 fF | | |
-| trim_offset, 10 samples (reported) | | | 51.1 fF | 38.5 fF | | |
+| sensitivity at -40 C / 125 C, kHz/fF | 40 | 65.5 / 61.8 | 49.9 / 47.9 | 85.4 / 76.3 | 68.5 / 63.7 | 62.6 / 58.8 |
+| supply_ratio, 1.08 to 1.32 V | 3% | 1.20% | 1.75% | 1.83% | 1.49% | 1.58% |
+| supply_ratio_mismatch, 5 samples (open) | 3% | | 3.60% | 3.23% | | |
+| ripple, 50 mV at 20 MHz | 5% | 1.21% | | | | |
+| trim_residual, 10 samples | 1 fF | | 0.94 fF | 0.58 fF | | |
+| trim_offset, 10 samples (reported) | | | 51.3 fF | 38.6 fF | | |
 | power, chain | 0.3 mW | 0.142 mW | | | | |
-| resolution, 3 sigma, model | 200 aF | 20.0 aF | 25.1 aF | 15.6 aF | 17.3 aF | 22.2 aF |
-| model_agreement, beat of model against transistors | 3% | 0.005% | 0.090% | 0.136% | 0.198% | 0.237% |
+| resolution, 3 sigma, model with flicker, expected | 200 aF | 137 aF | 103 aF | 188 aF | 131 aF | 155 aF |
+| model_agreement, beat of model against transistors | 3% | 0.057% | 0.072% | 0.190% | 0.138% | 0.255% |
 | logic_bench failures / logic_reset unknown outputs | 0 | 0 / 0 | | | | |
 | flow slack at the slow / fast library corner | 0 ns | 0.340 / 0.110 ns | | | | |
 | flow violations | 0 | 0 | | | | |
 | counter power, routed, typical library (reported) | | 0.068 mW | | | | |
 | goal: chain and counter power | 0.3 mW | 0.210 mW | | | | |
-| temperature_ratio, -40 to 125 C (stretch) | 5% | 8.9% | 9.7% | 8.1% | 8.0% | 9.0% |
+| temperature_ratio, -40 to 125 C (stretch) | 5% | 9.0% | 9.8% | 8.2% | 7.9% | 9.0% |
 
-At typical the chain runs at f_ref 56.13 MHz and f_s 53.93 MHz with a beat of
-2197 kHz (trim code 61). The fastest reference is 70.1 MHz, at fast and -40 C.
-The trim codes chosen over the mismatch samples lie between 35 and 54 at slow
-and between 76 and 100 at fast, with steps of 1.65 to 1.88 fF and 1.03 to
-1.16 fF of electrode. The step at slow is above the 1.6 fF that the trim budget
-set, and the residual reaches 0.94 fF. The matched phase split of the tap buffer
-(Design failures, phase overlap in the tap buffer) brought the supply ratio
-under mismatch from 7.14% at slow and 8.58% at fast down to 3.64% and 3.08%,
-still above 3%. The model's estimate of period jitter is 2.0 to 3.0 ps rms, so
-the resolution is set by the count's quantization. `make ripple_steps`, outside
-CI on the same tree, moved f_ref from 54.76 to 57.86 MHz with the trim code at
-typical, and the beat shift under ripple stayed between 0.48% and 1.90%
-(limit 5%).
+At typical the chain runs at f_ref 56.18 MHz and f_s 53.98 MHz with a beat of
+2203 kHz (trim code 61). The trim codes chosen over the mismatch samples lie
+between 35 and 54 at slow and between 76 and 100 at fast, with steps of 1.66
+to 1.94 fF and 1.01 to 1.20 fF of electrode between the chosen code and the
+nearest other code measured. The step at slow is above the 1.6 fF that the
+trim budget set, and the residual reaches 0.94 fF. The supply ratio under
+mismatch reaches 3.60% at slow and 3.23% at fast, above 3%. `make
+ripple_steps`, outside CI on the tree of 2f0246d, moved f_ref from 54.76 to
+57.86 MHz with the trim code at typical, and the beat shift under ripple stayed
+between 0.48% and 1.90% (limit 5%). The ripple figure depends on which beat
+edges the window holds, because the ripple moves each edge, and it read 0.48%,
+0.71% and 1.21% in the three settings of the chain run that CI has used.
+
+The resolution includes the flicker noise of the devices that decide stage 1's
+trip points, which does not average down over a gate and sets the figure at
+every corner. The model bench runs `.noise` on stage 1 at both trip points from
+1 Hz to f_ref/2 and converts the input-referred spectra into each ring's
+fractional-frequency noise, S_y(f) = h0 + h/f, through the loaded node's slopes
+on the extracted core. The model then carries each ring's white period jitter
+and a seeded flicker process, and the row reads the expected spread of 20
+consecutive 1 ms gates, flicker and white parts from the model's spectrum and
+quantization from a run without noise. Every noise figure is an estimate from
+`.noise`.
+
+| model figure at each corner | tt | slow | fast | xff | xss |
+|---|---|---|---|---|---|
+| stage-1 flicker at 1 Hz, upper / lower trip point, uV/sqrt(Hz) | 10.5 / 13.6 | 8.9 / 10.5 | 12.9 / 19.2 | 9.3 / 12.8 | 12.6 / 15.5 |
+| flicker level h of the reference ring | 4.7e-10 | 2.7e-10 | 8.2e-10 | 4.5e-10 | 5.4e-10 |
+| Allan deviation of the reference ring at 1 ms | 25 ppm | 19 ppm | 33 ppm | 25 ppm | 27 ppm |
+| Allan deviation of the beat at 1 ms | 1.98 kHz | 1.13 kHz | 3.24 kHz | 1.95 kHz | 2.06 kHz |
+| resolution, flicker alone, expected | 136 aF | 100 aF | 188 aF | 129 aF | 154 aF |
+| resolution, quantization alone | 18 aF | 25 aF | 16 aF | 20 aF | 20 aF |
+| resolution, one seeded record of 20 gates | 122 aF | 92 aF | 171 aF | 120 aF | 133 aF |
+
+The resolution before flicker was included read 15.6 to 25.1 aF, the
+quantization and white jitter alone, in the CI run at 2f0246d.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with
 the figure and the reason, and are printed by every CI run.
@@ -159,15 +182,16 @@ failing item is on the pending list. The layout is built from its script before
 | `picture` | `doc/ro_pair_layout.png` from that GDS |
 | `wiring` | extraction of ro_pair and the wiring capacitance of both loaded nodes |
 | `chain` | the chain bench at typical |
-| `model` | the model bench at typical: fit on the extracted core, beat against the transistors, resolution |
+| `model` | the model bench at typical: fit on the extracted core, noise of both trip points, beat against the transistors, resolution |
 | `logic` | the self-checking bench of dhacf_counter around the model and the reset test in Icarus, printing failures and unknown outputs |
 | `flow` | dhacf_counter through the stock OpenROAD flow on ihp-sg13g2 into `build/flow`, then OpenSTA at the slow and fast library corners, the routing violations and the power at typical |
 | `plots` | the datasheet's curves and tables from a signoff output folder (`RUN`, named by `RUN_NAME`) |
+| `cost` | the CPU time of a signoff output folder (`RUN`) by bench and corner, from the figure `cpu_minutes` that each bench prints |
 | `ripple_steps` | the ripple bench at five trim codes about the trimmed one, typical, outside CI |
 | `unit` | the pytest tests of the measurements, the bench decks, the trim procedure, the model, the logic and flow parsers and the plots |
-| `signoff` | `signoff run` on each configuration |
+| `signoff` | `signoff run` on every configuration at once, each log printed whole once all have ended |
 | `pending` | prints `signoff/pending` |
-| `test` | `unit`, `signoff` and `pending` |
+| `test` | `unit` beside `signoff`, then `pending` |
 | `trim_step` | the trim array drawn alone and extracted, then its AC capacitance at every code, typical: every step, the largest and monotonicity |
 | `crossings` | start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives |
 | `trim_probe` | layout, kit DRC, extraction and plate capacitance of one trim unit |
@@ -181,36 +205,96 @@ folder of its own.
 ## Simulation cost
 
 The extracted core keeps the schematic's device count (a switch per trim unit,
-254 in all) and adds 2569 wiring capacitors. One pair run of 160 ns at typical
-took 24 s on one core on the extracted core in a `signoff sim` of the chain
-bench (with the first cut of the trim array), against 20.9 s on the schematic, and 30 s in CI with eight runs sharing
-the cores. Pair runs after the first at a condition last six periods of the
-slower ring. They were not shortened: on the extracted core at tt, -40 C and
-at slow, 125 C, a 100 ps step limit in place of 50 ps moved the beat ratio by
-up to 5e-4 (about 0.45 fF of electrode at slow), and four periods left too few
-edges to measure (scratch runs of the pair deck on CI's netlists). Chain runs
-now settle for one beat period and count five instead of eight, because the
-beat error is held to 1% and stays at 0.23% or less with four counted
-periods. The extracted chain ran at 192 s per simulated microsecond in CI with
-eight runs sharing the cores (577 s for 3.0 us at typical), and 162 s per
-microsecond in a `signoff sim` at typical with fewer runs beside it (first cut
-of the trim array).
+254 in all) and adds 2569 wiring capacitors, so a transient spends nearly all
+its time loading the devices (19 of 22 s in a 160 ns pair run at typical).
+`.ci/run` prints the CPU time of the whole run at its end, user and system of
+every process that it waited for, and every bench prints its own as
+`cpu_minutes`, which `make cost RUN=...` tabulates by bench and corner.
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 2541 s on
-8 cores at 2f0246d, with the extracted core, the model, the logic and the
-flow, against 2476 s and 2300 s for the extracted core alone, 1494 s on the
-schematic and a budget of 25 minutes. Nearly all of it is
-`signoff run signoff/dhacf.toml` (2213 s of rows and 267 s for the three
-planted faults, one of which draws and extracts the core again).
-`signoff run signoff/ro_pair.toml` takes about 60 s. The model bench runs six
-pair runs and two `.noise` runs in parallel at each corner, then one check run
-and 20 gates of the model in Icarus. The flow takes about 90 s on two threads.
-The overrun is on the pending list.
+The CI run at 07a3d12 took 1418 s on 8 cores and 178.1 core-minutes, against a
+budget of 200 core-minutes and 25 minutes. The last CI run before this work, at
+2f0246d, took 2541 s with every core busy throughout, about 340
+core-minutes. The table gives the core-minutes of each bench and corner in the
+run at 07a3d12, from `make cost`; the faults rerun their rows at every corner
+in a copy of the project.
+
+| bench | tt | fast | slow | xff | xss | total |
+|---|---|---|---|---|---|---|
+| chain | 5.9 | 5.9 | 6.5 | 6.4 | 5.2 | 29.8 |
+| flow | 2.9 |  |  |  |  | 2.9 |
+| logic | 0.5 |  |  |  |  | 0.5 |
+| model | 3.4 | 4.1 | 2.8 | 4.1 | 3.8 | 18.2 |
+| ripple | 10.2 |  |  |  |  | 10.2 |
+| sense | 2.8 (2 runs) | 3.1 (2 runs) | 3.2 (2 runs) | 2.6 (2 runs) | 2.6 (2 runs) | 14.2 |
+| start | 1.8 | 2.2 | 1.2 | 1.9 | 1.4 | 8.6 |
+| supply | 1.6 | 10.0 (6 runs) | 13.7 (6 runs) | 1.6 | 1.5 | 28.3 |
+| temp | 2.2 | 2.6 | 2.3 | 2.0 | 2.0 | 11.2 |
+| trim |  | 14.5 (10 runs) | 15.0 (10 runs) |  |  | 29.5 |
+| logic (faults/gate_one_cycle_long/run) | 0.3 |  |  |  |  | 0.3 |
+| model (faults/reference_bits_crossed/run) | 2.9 | 3.3 | 2.3 | 3.1 | 2.8 | 14.4 |
+| start (faults/ring_supply_on_ground/run) | 0.5 | 0.7 | 0.6 | 0.6 | 0.6 | 3.1 |
+| all |  |  |  |  |  | 171.2 |
+
+A count in brackets is the number of bench runs at that corner, one for each
+temperature or sample. The benches add up to 171.2 core-minutes, and the
+Python set-up, the layout, the unit tests, the extractions and ro_pair's
+configuration make up the rest. Three earlier whole CI runs of this work took
+1630 s and 177.0 core-minutes (93b2965), 1517 s and 185.8 (7299226), and 1439
+s and 179.0 (bf8c539, red, because the flow inherited the job slots of `make
+-j 2`), so runs of nearly the same work differ by about 5% in CPU time and
+10% in wall time on this machine.
+
+Before the change the same benches were run once each with `signoff sim` on
+the tree of fb33f5c, one to six at a time on the 8 cores, and again on the new
+tree. Each figure includes the extraction of the core.
+
+| bench, corner | before | after |
+|---|---|---|
+| start, tt | 4.1 | 1.7 |
+| chain, tt / fast | 12.4 / 10.5 | 6.8 / 6.5 |
+| sense, tt, both temperatures | 4.9 | 2.5 |
+| supply, tt, nominal and 5 samples | 20.2 | 8.5 |
+| temp, tt | 3.3 | 1.8 |
+| ripple, tt | 22.4 | 12.7 |
+| model, tt | 3.7 | 3.0 |
+| trim, slow / fast, 10 samples | 35.6 / 20.4 | 13.0 / 12.0 |
+
+The "after" column predates two later changes, the chain deck without
+`trtol=1` and the start runs with a 400 ps step limit, which the CI table
+includes. Every row, corner, sample and fault is kept. The time came from
+these changes, each checked on the same extracted netlist against the figures
+before it:
+
+| change | check | before | after |
+|---|---|---|---|
+| KLU in the pair, chain and start decks | one 160 ns pair run at code 64, tt | 31.5 s, ratio 0.033796 | 25.0 s, ratio 0.033787 |
+| the trim search starts at code 64 with the drawn slope, then secants, and stops once the code is nearest (three or four pair runs, against five to eight) | trim bench, 10 samples each at slow and fast | codes 35 to 54 and 76 to 100 | the same code on all 20 samples, residual within 0.032 fF, offset within 0.3 fF |
+| first pair run at a condition 140 ns instead of 160, later ones 5 periods instead of 6 | sense, supply and temp at tt; supply at slow and fast with 5 samples | S 64.7 / 61.4 kHz/fF; supply 1.37%; temperature 8.89%; mismatch 3.64% / 3.08% | S 65.5 / 61.8; supply 1.20%; temperature 9.05%; mismatch 3.60% / 3.23% |
+| runs at other supplies and temperatures cut to 5.5 periods of the trimmed condition's period | the same runs | | |
+| chain runs settle half a beat period and count three, instead of one and five | chain at tt and fast, ripple at tt | beat error 0.010% / 0.204%, power 0.1419 / 0.2511 mW, ripple 0.48% | 0.049% / 0.217%, 0.1427 / 0.2517 mW, ripple 0.71% |
+| chain deck without `trtol=1` | CI's chain decks at every corner and both ripple decks | beat error 0.014 to 0.253%, ripple 0.71% | 0.037 to 0.204%, ripple 1.21%, f_ref 0.1% higher in both rings |
+| start run to 1.3 us, and past 2 us only if a ring has not started; 400 ps step limit | start at tt, slow and fast | 0.907 / 0.891 / 0.922 us | 0.906 / 0.891 / 0.922 us |
+| model runs all 140 ns; check run beside the model's gates; quiet run in 0.1 ms gates | model at tt and fast | agreement 0.005% / 0.136% | 0.057% / 0.190% |
+| both configurations run at once, the unit tests beside them | CI wall time | | |
+
+The precision of a beat ratio from one pair run is about 5e-5 (0.04 fF of
+electrode): step limits from 25 to 100 ps, `reltol` of 5e-5 and 3e-4, the trap
+method and windows of 4.5 to 8.5 periods all moved the ratio of one run at
+typical by up to 1e-4 and mostly by 5e-5 (scratch copies of one pair run). A
+supply or temperature shift is a difference of such ratios, so it moves by up
+to 0.25 points between run settings. `bypass` left the run unchanged, and a
+200 or 400 ps step limit did not shorten a start run in which the rings run.
+The first pair run was not cut below 140 ns: at slow, 120 ns leaves three
+rises of the sensing ring, and the ratio moved by up to 1.1e-4. Starting the
+chain with the rings half a cycle apart would have saved another 12% of each
+chain run, but the sensing ring then ran 0.13% slower for microseconds while
+the open bottom plates of its array settled, so the rings start in phase as
+before.
 
 ## Documents
 
 - `doc/datasheet.rst`: the macro's reference manual, with pins, trim codes,
-  counter timing, electrical characteristics and curves.
+  counter timing, electrical characteristics, noise and resolution, and curves.
 - `doc/design_review.rst`: the findings of the design reviews and the runs that
   cover them.
 - `doc/failures.rst`: design failures, with cause and fix.
