@@ -158,6 +158,12 @@ class RingNoise:
         return lambda frequency: (flicker.sections_spectrum(self.h)(frequency)
                                   + flicker.white_spectrum(self.h0)(frequency))
 
+    def flicker_part(self):
+        return RingNoise(self.frequency, 0.0, self.h, 0.0)
+
+    def white_part(self):
+        return RingNoise(self.frequency, self.h0, 0.0, self.jitter)
+
 
 def ring_noise(frequency, time, node, trips, fits, temperature_c, skip):
     # A trip point moves the period through the node's slope on both sides of
@@ -305,17 +311,17 @@ def bench_model(condition):
     time, nodes = measure.read_wrdata(
         trim.pair_folder(folder, code_ref, electrode, code_sense) / "nodes.dat",
         names=["v(electrode)", "v(xdut.xpair.load_r)"])
-    rings = {}
+    rings, allan = {}, {}
     for ring, node, frequency in (("sense", "v(electrode)", frequencies["code64"][1]),
                                   ("ref", "v(xdut.xpair.load_r)", frequencies["code64"][0])):
         rings[ring] = ring_noise(frequency, time, nodes[node], (upper, lower), fits,
                                  condition.temp, bench.PAIR_FIRST["skip_s"])
+        allan[ring] = flicker.allan_variance(rings[ring].spectrum(), GATE_S)
         bench.report(f"jitter_{ring}_ps", rings[ring].jitter * 1e12)
         bench.report(f"h0_{ring}", rings[ring].h0)
         bench.report(f"h_{ring}", rings[ring].h)
         bench.report(f"frequency_{ring}_mhz", frequency / 1e6)
-        bench.report(f"allan_{ring}_ppm", math.sqrt(
-            flicker.allan_variance(rings[ring].spectrum(), GATE_S)) * 1e6)
+        bench.report(f"allan_{ring}_ppm", math.sqrt(allan[ring]) * 1e6)
     bench.report("phase_noise_ref_dbc_1khz", phase_noise_dbc(rings["ref"], 1e3))
     bench.report("phase_noise_ref_dbc_1mhz", phase_noise_dbc(rings["ref"], 1e6))
 
@@ -354,9 +360,8 @@ def bench_model(condition):
     # the quantization of the quiet run
     period_ratio = model.period_ref(code) / model.period_sense(ELECTRODE)
     noise_variance = count_variance(rings.values(), gate_cycles, period_ratio)
-    flicker_variance = count_variance(
-        [RingNoise(ring.frequency, 0.0, ring.h, 0.0) for ring in rings.values()],
-        gate_cycles, period_ratio)
+    flicker_variance = count_variance([ring.flicker_part() for ring in rings.values()],
+                                      gate_cycles, period_ratio)
     spread = math.sqrt(noise_variance + float(np.var(quantization, ddof=1)))
 
     bench.report("code", code)
@@ -367,8 +372,7 @@ def bench_model(condition):
     bench.report("beat_model_khz", beat / 1e3)
     bench.report("beat_error_pct", measure.beat_error_pct(beat, f_ref, f_s))
     bench.report("beat_allan_hz", math.sqrt(sum(
-        (ring.frequency**2) * flicker.allan_variance(ring.spectrum(), GATE_S)
-        for ring in rings.values())))
+        rings[ring].frequency**2 * allan[ring] for ring in rings)))
     bench.report("count_first", counts[0])
     bench.report("count_error_sigma", spread)
     bench.report("count_error_sigma_record", float(np.std(errors, ddof=1)))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dhacf import flicker, model, trim
+from dhacf import model, trim
 
 CORNERS = ("tt", "slow", "fast", "xff", "xss")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -276,9 +276,9 @@ def resolution_against_gate(figures, gates_s):
     for gate in gates_s:
         counts_per_farad = per_farad * gate
         cycles = f_ref * gate
-        flick = model.count_variance([model.RingNoise(r.frequency, 0.0, r.h, 0.0) for r in rings],
+        flick = model.count_variance([ring.flicker_part() for ring in rings],
                                      cycles, period_ratio, gate)
-        white = model.count_variance([model.RingNoise(r.frequency, r.h0, 0.0, 0.0) for r in rings],
+        white = model.count_variance([ring.white_part() for ring in rings],
                                      cycles, period_ratio, gate)
         for name, variance in (("flicker", flick), ("white", white),
                                ("quantization", quantization**2),
