@@ -373,3 +373,23 @@ otherwise measures its neighbour on the target's side. On the same stand-in
 it finds the nearest code at every target from code 20 to 113, with 2.6
 measurements on average where the ratio falls by the drawn slope and 3.2 where
 it falls 15% faster or slower, and never more than 4.
+
+The flow under a parallel make
+------------------------------
+
+With the unit tests run beside the configurations through ``make -j 2``, the
+CI run of ``.ci/run`` at bf8c539 lost every flow row: the stock flow's own make
+took the calling make's job slots from the environment, ran its floorplan steps
+out of order and stopped on a missing ``2_1_floorplan.sdc``. The flow bench now
+starts the flow without ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``, and the
+next CI run routed the counter as before.
+
+Chain started with the rings half a cycle apart
+-----------------------------------------------
+
+To cut each chain run by about 12%, the sensing ring's loaded node was started
+at vdd and the reference ring's at 0, so that the first Schmitt edge came a
+quarter of a beat period in (a scratch copy of CI's chain deck at tt). The
+sensing ring then ran 0.13% slower than with both nodes started at 0, because
+the open bottom plates of its array took microseconds to settle from the new
+start, and the beat moved by 3%. The rings still start in phase.
