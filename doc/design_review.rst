@@ -534,5 +534,8 @@ The figures below are from the CI run of ``.ci/run`` on a clean clone at
      - CI wall time and CPU time, printed by ``.ci/run``
      - 1418 s and 178.1 core-minutes, against 2541 s and about 340
        core-minutes before, with every row, corner, sample and fault kept.
-       Earlier whole runs of the same work took 1517 s and 185.8
-       core-minutes, and 1439 s and 179.0.
+       Earlier whole runs of nearly the same work took 1517 s and 185.8
+       core-minutes, and 1439 s and 179.0, and later runs of the same
+       simulations 1412 s and 179.3 (cd4106d) and 1508 s and 192.1
+       (00c8e48). The wall time is not met with margin and stays on the
+       pending list.

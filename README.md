@@ -212,8 +212,11 @@ every process that it waited for, and every bench prints its own as
 `cpu_minutes`, which `make cost RUN=...` tabulates by bench and corner.
 
 The CI run at 07a3d12 took 1418 s on 8 cores and 178.1 core-minutes, against a
-budget of 200 core-minutes and 25 minutes. The last CI run before this work, at
-2f0246d, took 2541 s with every core busy throughout, about 340
+budget of 200 core-minutes and 25 minutes. Two later runs of the same
+simulations took 1412 s and 179.3 core-minutes (cd4106d) and 1508 s and 192.1
+core-minutes (00c8e48), so the CPU budget holds while the wall time passes 25
+minutes in some runs, and `ci_wall_time` stays on the pending list. The last
+CI run before this work, at 2f0246d, took 2541 s with every core busy throughout, about 340
 core-minutes. The table gives the core-minutes of each bench and corner in the
 run at 07a3d12, from `make cost`; the faults rerun their rows at every corner
 in a copy of the project.
