@@ -1,15 +1,19 @@
 PYTHON ?= python3
+JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKS := $(filter-out %.limits.toml,$(CONFIGS))
 SPICEINIT := build/spiceinit/.spiceinit
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 TRIM_PROBE := build/trim_unit
 LAYOUT := build/layout
-TRIM_ARRAY := build/trim_array
+ARRAY_STEPS := build/array_steps
+ARRAYS := trim_array:trim_step sense_array:sense_step
+ARRAY_CORNERS := tt slow fast
+BLOCKS := $(addprefix layout/,ro_pair.tcl ring_osc.tcl tap_buffer.tcl trim_array.tcl sense_array.tcl)
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup layout picture wiring chain model logic flow plots cost ripple_steps unit signoff pending test trim_step trim_probe crossings clean
+.PHONY: all setup layout picture wiring chain model logic flow plots cost ripple_steps unit signoff pending test trim_step trim_probe crossings supply_spread clean
 
 all: test
 
@@ -27,7 +31,7 @@ $(SPICEINIT):
 # Magic exits 0 after a script error, so its GDS is removed first and the marker step fails on it.
 layout: $(LAYOUT)/ro_pair.gds
 
-$(LAYOUT)/ro_pair.gds: layout/ro_pair.tcl layout/gds_markers.py
+$(LAYOUT)/ro_pair.gds: $(BLOCKS) layout/gds_markers.py
 	rm -f $@ $(LAYOUT)/ro_pair.magic.gds
 	mkdir -p $(LAYOUT)
 	LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
@@ -37,10 +41,15 @@ $(LAYOUT)/ro_pair.gds: layout/ro_pair.tcl layout/gds_markers.py
 picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT)/ro_pair.gds doc/ro_pair_layout.png
 
-# wiring capacitance of both loaded nodes in the extracted core
-wiring: layout
+# wiring capacitance of both loaded nodes in the extracted core, and the ring's own
+# capacitance on its loaded node between the trip points, typical, schematic
+wiring: layout $(SPICEINIT)
 	signoff extract signoff/ro_pair.toml ro_pair -j 1 --to build/wiring --out build/wiring/extract
 	$(PYTHON) -m dhacf.wiring build/wiring/ro_pair.spice electrode load_r
+	mkdir -p build/wiring/stage_load
+	cd build/wiring/stage_load && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b ../../../benches/stage_load.sp > stage_load.log 2>&1 \
+		|| { cat stage_load.log; exit 1; }
+	grep -E '^stage_load_ff_s3_[01] = [0-9.e+-]+$$' build/wiring/stage_load/stage_load.log
 
 # chain at typical: f_ref, f_s, beat, ratio and power
 chain: setup layout
@@ -93,20 +102,37 @@ test:
 	$(MAKE) -j 2 unit signoff
 	$(MAKE) pending
 
-# extracted trim array: capacitance and step against code, typical, outside CI
-# The array is drawn alone with its port labels by the same script.
-trim_step: $(SPICEINIT)
-	rm -rf $(TRIM_ARRAY) $(LAYOUT)/trim_array.gds $(LAYOUT)/trim_array.magic.gds
+# extracted trim and sensing arrays: capacitance and step against code at tt, slow and fast, outside CI
+# Each array is drawn alone with its port labels by the same script.
+trim_step: $(SPICEINIT) $(BLOCKS)
+	rm -rf $(ARRAY_STEPS)
 	mkdir -p $(LAYOUT)
-	LAYOUT_DIR=$(LAYOUT) LAYOUT_CELL=trim_array magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null
-	$(PYTHON) layout/gds_markers.py $(LAYOUT)/trim_array.magic.gds $(LAYOUT)/trim_array.gds
-	signoff extract layout/trim_array.toml trim_array -j 1 --to $(TRIM_ARRAY)/extracted --out $(TRIM_ARRAY)/extract
-	$(PYTHON) -m dhacf.array_deck benches/trim_step.sp $(TRIM_ARRAY)/extracted/trim_array.spice $(TRIM_ARRAY)/trim_step.sp
-	cd $(TRIM_ARRAY) && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b trim_step.sp
+	set -e; for pair in $(ARRAYS); do \
+		array=$${pair%%:*}; deck=$${pair#*:}; \
+		rm -f $(LAYOUT)/$$array.gds $(LAYOUT)/$$array.magic.gds; \
+		LAYOUT_DIR=$(LAYOUT) LAYOUT_CELL=$$array magic -dnull -noconsole -rcfile $(MAGICRC) layout/ro_pair.tcl </dev/null; \
+		$(PYTHON) layout/gds_markers.py $(LAYOUT)/$$array.magic.gds $(LAYOUT)/$$array.gds; \
+		signoff extract layout/$$array.toml $$array -j 1 --to $(ARRAY_STEPS)/$$array/extracted --out $(ARRAY_STEPS)/$$array/extract; \
+		echo "== $$array node"; $(PYTHON) -m dhacf.wiring $(ARRAY_STEPS)/$$array/extracted/$$array.spice node; \
+		for corner in $(ARRAY_CORNERS); do \
+			mkdir -p $(ARRAY_STEPS)/$$array/$$corner; \
+			$(PYTHON) -m dhacf.array_deck benches/$$deck.sp $(ARRAY_STEPS)/$$array/extracted/$$array.spice $(ARRAY_STEPS)/$$array/$$corner/$$deck.sp $$corner; \
+			(cd $(ARRAY_STEPS)/$$array/$$corner && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) ngspice -b $$deck.sp > $$deck.log 2>&1) \
+				|| { cat $(ARRAY_STEPS)/$$array/$$corner/$$deck.log; exit 1; }; \
+			echo "== $$array $$corner"; grep -E '^[A-Za-z0-9_]+ = ' $(ARRAY_STEPS)/$$array/$$corner/$$deck.log; \
+		done; \
+	done
 
 # start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives, outside CI
 crossings: setup layout
 	signoff sim benches/crossings.toml start sense supply chain --corner xfl --samples 0 --out build/crossings
+
+# supply ratio on 20 mismatch samples of another seed at slow and fast, outside CI
+# signoff sim exits 1 when a sample misses the row, so its status is left to the
+# summary, which fails unless every sample printed its figure.
+supply_spread: setup layout
+	-signoff sim signoff/dhacf.toml supply --corner slow,fast --samples 20 --seed 2 -j $(JOBS) --out build/supply_spread
+	$(PYTHON) -m dhacf.spread build/supply_spread
 
 # beat shift under ripple at five trim codes about the trimmed one, typical, outside CI
 ripple_steps: setup layout

@@ -14,10 +14,6 @@ rts3_high ts3 vdd {ts3 ? 1k : 1e15}
 rts3_low ts3 vss {ts3 ? 1e15 : 1k}
 rts4_high ts4 vdd {ts4 ? 1k : 1e15}
 rts4_low ts4 vss {ts4 ? 1e15 : 1k}
-rts5_high ts5 vdd {ts5 ? 1k : 1e15}
-rts5_low ts5 vss {ts5 ? 1e15 : 1k}
-rts6_high ts6 vdd {ts6 ? 1k : 1e15}
-rts6_low ts6 vss {ts6 ? 1e15 : 1k}
 rtr0_high tr0 vdd {tr0 ? 1k : 1e15}
 rtr0_low tr0 vss {tr0 ? 1e15 : 1k}
 rtr1_high tr1 vdd {tr1 ? 1k : 1e15}
@@ -33,7 +29,7 @@ rtr5_low tr5 vss {tr5 ? 1e15 : 1k}
 rtr6_high tr6 vdd {tr6 ? 1k : 1e15}
 rtr6_low tr6 vss {tr6 ? 1e15 : 1k}
 
-xdut electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6
+xdut electrode ts0 ts1 ts2 ts3 ts4 tr0 tr1 tr2 tr3 tr4 tr5 tr6
 + beat ref_clk sense_clk vdd vss dhacf
 
 * counter input stages and their wiring

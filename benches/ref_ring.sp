@@ -9,15 +9,13 @@ vground vss 0 0
 * electrode, off chip
 celectrode electrode 0 330f
 
-* trim pins at 1000000, through 1 kohm
-rts6 ts6 vdd 1k
+* trim pins at 10000 and 1000000, through 1 kohm
+rts4 ts4 vdd 1k
 rtr6 tr6 vdd 1k
 rts0 ts0 vss 1k
 rts1 ts1 vss 1k
 rts2 ts2 vss 1k
 rts3 ts3 vss 1k
-rts4 ts4 vss 1k
-rts5 ts5 vss 1k
 rtr0 tr0 vss 1k
 rtr1 tr1 vss 1k
 rtr2 tr2 vss 1k
@@ -25,7 +23,7 @@ rtr3 tr3 vss 1k
 rtr4 tr4 vss 1k
 rtr5 tr5 vss 1k
 
-xdut electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6
+xdut electrode ts0 ts1 ts2 ts3 ts4 tr0 tr1 tr2 tr3 tr4 tr5 tr6
 + sense sense_b ref ref_b sense_clk ref_clk vdd vdd vss ro_pair
 
 * mixer gates on the four phases

@@ -2,7 +2,7 @@ dhacf start-up from a 1 us supply ramp
 .include header.spice
 .include netlist.spice
 .param electrode=330f stop=2.2u step=100p
-.param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1
+.param ts0=0 ts1=0 ts2=0 ts3=0 ts4=1
 .param tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 tr5=0 tr6=1
 
 * supply ramp through the bench source impedance, no initial conditions

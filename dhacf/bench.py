@@ -134,6 +134,9 @@ def shift_pct(ratios, reference):
 # chain runs
 
 def run_chain(condition, code, beat_hz, name, ripple=False):
+    if not beat_hz > 0:
+        raise BenchError(f"{name}: f_ref - f_s is {beat_hz / 1e3:.4g} kHz at trim code {code}, "
+                         f"the chain needs the reference ring the faster")
     period = 1 / beat_hz
     start = CHAIN_SETTLE_PERIODS * period
     stop = start + CHAIN_COUNT_PERIODS * period

@@ -23,21 +23,24 @@ GATES = 20
 QUIET_SHORTER = 10
 
 # fit runs: reference code, sensing code, electrode
-# The reference ring is read at the knots of the array table, the sensing ring
-# at an electrode step and at a step of its own array, which puts the table in
-# farads. The arrays are mirror images, so both carry the same table.
+# The reference ring is read at the knots of its array table, the sensing ring
+# at an electrode step and at a step of its own array. Sensing code 24 adds bit
+# 3 to mid-code, eight units or about as much as the electrode step, so both
+# steps are read with the same margin over the runs' numerical error.
 ELECTRODE_STEP = 10e-15
 KNOTS = (0, 32, 64, 96, 127)
+SENSE_STEP_CODE = 24
 FIT_RUNS = {
-    "code0": (0, 64, ELECTRODE + ELECTRODE_STEP),
-    "code32": (32, 64, ELECTRODE),
-    "code64": (64, 64, ELECTRODE),
-    "code96": (96, 96, ELECTRODE),
-    "code127": (127, 64, ELECTRODE),
+    "code0": (0, trim.SENSE_MID_CODE, ELECTRODE + ELECTRODE_STEP),
+    "code32": (32, trim.SENSE_MID_CODE, ELECTRODE),
+    "code64": (64, trim.SENSE_MID_CODE, ELECTRODE),
+    "code96": (96, SENSE_STEP_CODE, ELECTRODE),
+    "code127": (127, trim.SENSE_MID_CODE, ELECTRODE),
 }
 
-# c_ref as drawn, two 9.93 um cap_cmim plates
-C_REF = 299e-15
+# c_ref as drawn, two 9.93 um cap_cmim plates, an estimate
+# It only offsets the reference ring's load, and t0_ref absorbs any error in it.
+C_REF_DRAWN = 299e-15
 
 
 class ModelError(RuntimeError):
@@ -48,6 +51,7 @@ class ModelError(RuntimeError):
 class Fit:
     t0_sense: float
     k_sense: float
+    sense_step: float
     t0_ref: float
     k_ref: float
     table: tuple
@@ -57,11 +61,16 @@ class Fit:
             raise ModelError(f"trim code {code} is outside 0..{trim.CODES - 1}")
         return float(np.interp(code, KNOTS, self.table))
 
-    def period_sense(self, electrode, code=trim.MID_CODE):
-        return self.t0_sense + self.k_sense * (electrode + self.array(code))
+    def sense_array(self, code):
+        if not 0 <= code < trim.SENSE_CODES:
+            raise ModelError(f"sensing code {code} is outside 0..{trim.SENSE_CODES - 1}")
+        return self.sense_step * code
+
+    def period_sense(self, electrode, code=trim.SENSE_MID_CODE):
+        return self.t0_sense + self.k_sense * (electrode + self.sense_array(code))
 
     def period_ref(self, code):
-        return self.t0_ref + self.k_ref * (C_REF + self.array(code))
+        return self.t0_ref + self.k_ref * (C_REF_DRAWN + self.array(code))
 
     def ratio(self, code, electrode=ELECTRODE):
         return 1 - self.period_ref(code) / self.period_sense(electrode)
@@ -86,25 +95,28 @@ def fit(periods):
         if any(not value > 0 for value in periods[name]):
             raise ModelError(f"fit run {name} has a period that is not positive")
 
-    # sensing ring at code 64 and 330 fF, read three times
+    # sensing ring at mid-code and 330 fF, read three times
     sense = float(np.mean([periods[name][1] for name in ("code32", "code64", "code127")]))
     k_sense = (periods["code0"][1] - sense) / ELECTRODE_STEP
     if k_sense <= 0:
         raise ModelError("the sensing period does not grow with the electrode")
-    array_step = (periods["code96"][1] - sense) / k_sense
-    if array_step <= 0:
-        raise ModelError("the sensing period does not grow from code 64 to 96")
+    sense_step = (periods["code96"][1] - sense) / k_sense / (SENSE_STEP_CODE - trim.SENSE_MID_CODE)
+    if sense_step <= 0:
+        raise ModelError(f"the sensing period does not grow from sensing code "
+                         f"{trim.SENSE_MID_CODE} to {SENSE_STEP_CODE}")
 
-    # reference ring, with its slope from the same array step
+    # reference ring
+    # It is the sensing ring's cell with nearly the same loaded node, so it takes
+    # the sensing ring's slope.
     ref = [periods[f"code{code}"][0] for code in KNOTS]
     if any(later <= earlier for earlier, later in zip(ref, ref[1:])):
         raise ModelError("the reference period does not grow with its trim code")
-    k_ref = (ref[3] - ref[2]) / array_step
+    k_ref = k_sense
     table = tuple((period - ref[0]) / k_ref for period in ref)
 
-    t0_sense = sense - k_sense * (ELECTRODE + table[2])
-    t0_ref = ref[0] - k_ref * C_REF
-    return Fit(t0_sense, k_sense, t0_ref, k_ref, table)
+    t0_sense = sense - k_sense * (ELECTRODE + trim.SENSE_MID_CODE * sense_step)
+    t0_ref = ref[0] - k_ref * C_REF_DRAWN
+    return Fit(t0_sense, k_sense, sense_step, t0_ref, k_ref, table)
 
 
 # noise at the trip points
@@ -235,7 +247,7 @@ def run_gates(folder, fit, code, gate_cycles, jitter_ref, jitter_sense, seed, ga
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters = dict(T0_SENSE=fit.t0_sense, K_SENSE=fit.k_sense, T0_REF=fit.t0_ref,
-                      K_REF=fit.k_ref, C_REF=C_REF,
+                      K_REF=fit.k_ref, C_REF=C_REF_DRAWN, SENSE_STEP=fit.sense_step,
                       **{f"ARRAY_{code}": value for code, value in zip(KNOTS[1:], fit.table[1:])},
                       JITTER_SENSE=jitter_sense, JITTER_REF=jitter_ref,
                       FLICKER_SENSE=flicker_sense, FLICKER_REF=flicker_ref, ELECTRODE=ELECTRODE,
@@ -290,6 +302,7 @@ def bench_model(condition):
     model = fit({name: (1 / f_ref, 1 / f_s) for name, (f_ref, f_s) in frequencies.items()})
     bench.report("t0_sense_ns", model.t0_sense * 1e9)
     bench.report("k_sense_ps_per_ff", model.k_sense * 1e-3)
+    bench.report("sense_step_ff", model.sense_step * 1e15)
     bench.report("t0_ref_ns", model.t0_ref * 1e9)
     bench.report("k_ref_ps_per_ff", model.k_ref * 1e-3)
     for code, value in zip(KNOTS[1:], model.table[1:]):

@@ -70,6 +70,7 @@ def fit_of(figures):
         table = (0.0, *(figures[f"array_{code}_ff"] * 1e-15 for code in model.KNOTS[1:]))
         return model.Fit(t0_sense=figures["t0_sense_ns"] * 1e-9,
                          k_sense=figures["k_sense_ps_per_ff"] * 1e3,
+                         sense_step=figures["sense_step_ff"] * 1e-15,
                          t0_ref=figures["t0_ref_ns"] * 1e-9,
                          k_ref=figures["k_ref_ps_per_ff"] * 1e3, table=table)
     except KeyError as missing:
@@ -189,6 +190,7 @@ MODEL_FIGURES = {
     "beat_model_khz": ("beat at that code, model", "kHz"),
     "sensitivity_khz_per_ff": ("sensitivity at 330 fF, model", "kHz/fF"),
     "k_sense_ps_per_ff": ("sensing period slope k", "ps/fF"),
+    "sense_step_ff": ("sensing array step, one code", "fF"),
     "upper_trip_v": ("stage-1 upper trip point", "V"),
     "lower_trip_v": ("stage-1 lower trip point", "V"),
     "upper_flicker_uv_1hz": ("upper trip point flicker at 1 Hz, input-referred, estimate",
@@ -288,9 +290,11 @@ def resolution_against_gate(figures, gates_s):
 
 
 def array_table(fit):
-    lines = ["====  ==================", "code  capacitance (fF)", "====  =================="]
-    lines += [f"{code:<4}  {value * 1e15:.1f}" for code, value in zip(model.KNOTS, fit.table)]
-    lines.append("====  ==================")
+    # the reference array, against its code 0
+    rule = "=============  =================="
+    lines = [rule, "trim_ref code  capacitance (fF)", rule]
+    lines += [f"{code:<13}  {value * 1e15:.1f}" for code, value in zip(model.KNOTS, fit.table)]
+    lines.append(rule)
     return "\n".join(lines) + "\n"
 
 
@@ -315,7 +319,8 @@ def datasheet(run, sheet, name, configurations):
     text = splice(text, "characteristics-model", note + model_figures(models))
     if "tt" not in models:
         raise PlotError("no model run at tt for the array table")
-    note = f"Made by ``python3 -m dhacf.plots`` from the model run at tt of {name}.\n\n"
+    note = (f"Made by ``python3 -m dhacf.plots`` from the model run at tt of {name}, "
+            f"the reference array against code 0.\n\n")
     text = splice(text, "characteristics-array", note + array_table(fit_of(models["tt"])))
     note = (f"Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of "
             f"{name}, an estimate from .noise.\n\n")

@@ -7,9 +7,16 @@ from dhacf import measure as measurement
 from dhacf import spice
 
 TARGET = 0.04
+GATE_LIMIT = 2**18 - 1
+
+# reference array, tr0..tr6
 CODES = 128
 MID_CODE = 64
-GATE_LIMIT = 2**18 - 1
+
+# sensing array, ts0..ts4
+SENSE_BITS = 5
+SENSE_CODES = 2**SENSE_BITS
+SENSE_MID_CODE = 16
 
 
 class TrimError(RuntimeError):
@@ -30,9 +37,10 @@ def beat_ratio(f_ref, f_s):
     return (f_ref - f_s) / f_ref
 
 
-# ratio against reference code, as drawn: the array adds about 1.5 fF a code
-# below mid-code and 1.2 fF above, and each fF on the reference node lowers the
-# ratio by about 1.2e-3 at every corner
+# ratio against reference code, as drawn: the fenced array adds about 1.0 fF a
+# code at typical, 1.14 fF with wcs caps and 0.87 fF with bcs, and each fF on the
+# reference node lowers the ratio by about 1.6e-3. The slow corner trims below
+# mid-code and the fast corner above it.
 SLOPE_BELOW = -1.8e-3
 SLOPE_ABOVE = -1.4e-3
 SURE = 1 / 3
@@ -186,21 +194,24 @@ def _environment_path(value, variable):
 PAIR_DECK = Path(__file__).resolve().parent.parent / "benches" / "pair.sp"
 
 
-def pin_parameters(code_ref, code_sense=MID_CODE):
-    parameters = {f"ts{k}": bit for k, bit in enumerate(bits(code_sense))}
+def pin_parameters(code_ref, code_sense=SENSE_MID_CODE):
+    if not 0 <= code_sense < SENSE_CODES:
+        raise TrimError(f"sensing code {code_sense} is outside 0..{SENSE_CODES - 1}")
+    parameters = {f"ts{k}": bit for k, bit in enumerate(bits(code_sense, SENSE_BITS))}
     parameters.update({f"tr{k}": bit for k, bit in enumerate(bits(code_ref))})
     return parameters
 
 
-def pair_folder(folder, code_ref, electrode_f, code_sense=MID_CODE):
+def pair_folder(folder, code_ref, electrode_f, code_sense=SENSE_MID_CODE):
     name = f"pair_code{code_ref}_electrode{electrode_f * 1e15:.3f}ff".replace(".", "p")
-    if code_sense != MID_CODE:
+    if code_sense != SENSE_MID_CODE:
         name += f"_sense{code_sense}"
     return Path(folder) / name
 
 
 def measure_pair(code_ref, electrode_f, folder, header=None, netlist=None, vdd=None,
-                 stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12, code_sense=MID_CODE):
+                 stop_s=160e-9, skip_s=30e-9, max_step_s=50e-12,
+                 code_sense=SENSE_MID_CODE):
     header = _environment_path(header, "SIGNOFF_HEADER")
     netlist = _environment_path(netlist, "SIGNOFF_NETLIST")
     if vdd is None:

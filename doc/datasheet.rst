@@ -17,7 +17,7 @@ and a particle that settles on the electrode raises it.
 
                       ro_pair (drawn core)
     electrode ──┬── ring_osc S ──┬── tap_buffer ── sense, sense_b ──┐
-                └── trim_array   └── tap_buffer ── sense_clk        ▼
+                └── sense_array  └── tap_buffer ── sense_clk        ▼
                     (trim_sense)                              tg_mixer ── rc_lowpass ── schmitt ── beat
     c_ref ──────┬── ring_osc R ──┬── tap_buffer ── ref, ref_b ──────┘                              │
                 └── trim_array   └── tap_buffer ── ref_clk ─────────────────────────┐              │
@@ -40,7 +40,7 @@ Analog macro, ``dhacf`` (SPICE subcircuit ``circuit/dhacf.spice``):
 pin                 direction  function
 ==================  =========  ===============================================
 electrode           inout      exposed electrode, 330 fF nominal, off chip
-trim_sense[6:0]     in         static trim of the sensing array, held at 1000000
+trim_sense[4:0]     in         static trim of the sensing array, held at 10000
 trim_ref[6:0]       in         static trim of the reference array, set by the trim procedure
 beat                out        squared beat, to ``dhacf_counter``
 ref_clk             out        reference ring, buffered, clock of ``dhacf_counter``
@@ -64,14 +64,18 @@ count_valid         out        one ``clk`` cycle high with each new ``count``
 Trim codes
 ----------
 
-Each ring's loaded node carries a seven-bit array of 127 switched 1.15 um
-cap_cmim units. A bit k switches 2^k units. The sensing array is held at
-mid-code, 1000000, so both loaded nodes carry the same array, and the reference
-array is trimmed. The array is monotonic but is not a sum of fixed bit weights,
-because an open unit couples to the plates of its neighbours and bit 6 fills a
-checkerboard. A code below 64 adds about 1.5 fF of reference node a step, and a
-code above 64 about 1.2 fF. The table gives the capacitance that the array adds
-over code 0, as the model fitted it on the extracted core.
+The reference ring's loaded node carries a seven-bit array of 127 switched
+1.15 um cap_cmim units, and the sensing ring's a five-bit array of 31 of the
+same units. A bit k switches 2^k units. The reference array is trimmed, and the
+sensing array is held at mid-code, 10000, where its 31 units span 40.2 fF at
+typical, 6% of the electrode either way, for the array product's channel trim.
+Every bottom plate of the reference array is fenced by vss Metal5, so an open
+unit's residue does not depend on its neighbours and the steps are even:
+0.89 to 1.07 fF at typical, 1.02 to 1.20 fF with wcs capacitors and 0.77 to
+0.93 fF with bcs (``make trim_step`` on the extracted array). The sensing
+array is not fenced, and its steps are 1.13 to 1.65 fF at typical. The table
+gives the capacitance that the reference array adds over code 0, as the model
+fitted it on the extracted core, and the sensing array's step.
 
 .. characteristics-array begin
 

@@ -393,3 +393,69 @@ quarter of a beat period in (a scratch copy of CI's chain deck at tt). The
 sensing ring then ran 0.13% slower than with both nodes started at 0, because
 the open bottom plates of its array took microseconds to settle from the new
 start, and the beat moved by 3%. The rings still start in phase.
+
+Supply ratio with unlike loaded nodes
+-------------------------------------
+
+With the five-bit sensing array the two loaded nodes stopped being alike. In
+ro_pair runs of the schematic at slow with estimated wire loads (scratch
+copies, trim code 50, the first cut of the ring below), the ratio moved 3.6%
+of 0.04 from 1.08 to 1.32 V, against 1.4% for the same ring with the seven-bit
+array on both nodes.
+The reference node then carried about 77 open units against the sensing
+node's 15, and an open unit's residue is its cap_cmim in series with the
+switch's drain junction, whose capacitance follows the swing and with it the
+supply. An ideal capacitor in place of the reference array gave 1.0%, and a
+linear 2 fF from each of its bottom plates to vss gave 1.85%. The drawn
+reference array therefore fences every bottom plate with vss Metal5 again
+(see Fixed capacitance of the drawn trim array), which also makes its steps
+even. The fence's fixed capacitance now sits on the reference node, where it
+only replaces part of c_ref. The sensing array stays unfenced, because 0.2 um
+guard lines cut its span from 40.2 to 31.1 fF, below the 40 fF that covers 6%
+of the electrode either way (``make trim_step``), and moving its dummy ring
+out by 0.4 or 0.8 um gained only 0.3 to 0.45 fF.
+
+Stage-1 area and the supply ratio at fast
+-----------------------------------------
+
+The first cut of the quieter ring put four times the area on the feedback pair
+(xn3 3/4 um, xp3 9/2 um) and twice the area on the four input devices at the
+same W/L (xn1 1.06/1.41, xn2 4.1/0.37, xp1 2.12/1.41, xp2 8.2/0.37 um). Its
+stage-1 noise at 1 Hz fell from 10.5 and 13.6 to 7.5 and 9.4 uV/sqrt(Hz) at the
+upper and lower trip points, and the model gave 73 aF at typical (``signoff
+sim`` of the model bench at tt). On the extracted core, though, the nominal
+supply row gave 3.48% at fast and 2.21% at slow (``make supply_spread``),
+against 1.83% and 1.75% before and a limit of 3%.
+
+Schematic pair runs at fast (scratch copies with the fenced reference array at
+code 88) put the cause in stage 1's own delay. The ratio moved 3.33% of itself
+from 1.08 to 1.32 V as drawn, 3.19% with stage 3 twice as wide, 2.31% with the
+feedback pair at its former size and xn2 and xp2 twice as wide at 0.26 um,
+2.18% with the feedback pair alone back at its former size, and 1.84% with xn2
+and xp2 back too. The former ring gave 1.95% in the same runs. Larger feedback
+gates and longer snap devices slow stage 1's switching, so the fixed part of
+the period grows and follows the supply, and with it the loaded-stage share
+that scales the ratio. Only xn1 and xp1 keep twice their area. Their noise at
+1 Hz is 8.9 and 12.0 uV/sqrt(Hz) at typical, and at slow the nominal shift
+fell from 1.82% to 1.02% in the same runs. rppd went to 0.72 um for the smaller
+node, and c_ref to 5.75 um plates.
+
+The same first cut gave these spreads over 20 samples of seed 2
+(``make supply_spread``): a mean of 2.45% and a sigma of 1.86% at slow, worst
+6.94%, and 3.09% and 1.62% at fast, worst 6.65%.
+
+A wider trip window
+-------------------
+
+Widening stage 1's window lowers the period's sensitivity to each trip point
+relative to the period. From the RC charge between the trip points, moving
+them from 0.63 and 0.26 to 0.72 and 0.25 of the supply (xn3 at 8/4 um and xp3
+at 11/2 um) lowers it from 2.75 and 3.32 to 2.44 and 2.62 per unit of the
+supply. Stage 1's input-referred noise at 1 Hz, from ``.noise`` at typical,
+was 7.5 and 9.4 uV/sqrt(Hz) at the upper and lower trip points, and 8.1 and 9.2
+with the wider window, so the flicker part of sigma_y falls by about 16%. In the fenced schematic pair at slow, though, the
+nominal supply shift rose from 1.85% to 2.8%, because a trip point nearer the
+rail moves more with the supply. These runs used the first cut of the ring.
+The window stays at 0.63 and 0.26, and the
+trip-point rows of the dhacf configuration hold the upper trip point within
+0.55 to 0.7 of the supply and the lower within 0.2 to 0.32.

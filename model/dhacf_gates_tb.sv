@@ -7,6 +7,7 @@ module dhacf_gates_tb #(
     parameter real T0_REF = 9.04e-9,
     parameter real K_REF = 22.4e3,
     parameter real C_REF = 299.0e-15,
+    parameter real SENSE_STEP = 1.3e-15,
     parameter real ARRAY_32 = 49.0e-15,
     parameter real ARRAY_64 = 96.9e-15,
     parameter real ARRAY_96 = 134.4e-15,
@@ -31,12 +32,12 @@ module dhacf_gates_tb #(
 
     dhacf_model #(
         .T0_SENSE(T0_SENSE), .K_SENSE(K_SENSE), .T0_REF(T0_REF), .K_REF(K_REF),
-        .C_REF(C_REF), .ARRAY_32(ARRAY_32), .ARRAY_64(ARRAY_64),
+        .C_REF(C_REF), .SENSE_STEP(SENSE_STEP), .ARRAY_32(ARRAY_32), .ARRAY_64(ARRAY_64),
         .ARRAY_96(ARRAY_96), .ARRAY_127(ARRAY_127), .JITTER_SENSE(JITTER_SENSE),
         .JITTER_REF(JITTER_REF), .FLICKER_SENSE(FLICKER_SENSE), .FLICKER_REF(FLICKER_REF),
         .SEED(SEED)
     ) analog (
-        .electrode(electrode), .trim_sense(7'd64), .trim_ref(TRIM_REF[6:0]),
+        .electrode(electrode), .trim_sense(5'd16), .trim_ref(TRIM_REF[6:0]),
         .sense_clk(sense_clk), .ref_clk(ref_clk), .beat(beat)
     );
 

@@ -2,7 +2,7 @@
 
 module dhacf_model #(
     // ring periods, T = T0 + K * C, with C the capacitance that the electrode and the
-    // array add to the loaded node (s, s/F, F). The defaults are the fit at typical
+    // arrays add to the loaded node (s, s/F, F). The defaults are a fit at typical
     // on the extracted core; the model bench fits them again at each corner.
     parameter real T0_SENSE = 9.04e-9,
     parameter real K_SENSE = 22.2e3,
@@ -10,7 +10,10 @@ module dhacf_model #(
     parameter real K_REF = 22.4e3,
     parameter real C_REF = 299.0e-15,
 
-    // trim array (F) at codes 32, 64, 96 and 127, against code 0, straight between
+    // sensing array, one code (F)
+    parameter real SENSE_STEP = 1.3e-15,
+
+    // reference trim array (F) at codes 32, 64, 96 and 127, against code 0, straight between
     // The drawn units couple to their neighbours' plates, so a bit adds less when
     // bit 6 is set and the array is not a sum of fixed bit weights.
     parameter real ARRAY_32 = 49.0e-15,
@@ -31,7 +34,7 @@ module dhacf_model #(
     parameter int SEED = 1
 ) (
     input  real        electrode,
-    input  logic [6:0] trim_sense,
+    input  logic [4:0] trim_sense,
     input  logic [6:0] trim_ref,
     output logic       sense_clk,
     output logic       ref_clk,
@@ -51,7 +54,7 @@ module dhacf_model #(
     real c_sense, c_ref, period_sense, period_ref;
 
     always @* begin
-        c_sense = electrode + array(trim_sense);
+        c_sense = electrode + SENSE_STEP * trim_sense;
         c_ref = C_REF + array(trim_ref);
         period_sense = T0_SENSE + K_SENSE * c_sense;
         period_ref = T0_REF + K_REF * c_ref;

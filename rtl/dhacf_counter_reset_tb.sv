@@ -11,7 +11,8 @@ module dhacf_counter_reset_tb;
 
     // model and counter, on a clock that the bench can stop
     real         electrode;
-    logic [6:0]  trim_sense, trim_ref;
+    logic [4:0]  trim_sense;
+    logic [6:0]  trim_ref;
     logic [17:0] gate_cycles;
     logic        rst_n;
     logic        running;
@@ -22,7 +23,7 @@ module dhacf_counter_reset_tb;
 
     dhacf_model #(
         .T0_SENSE(REF_PERIOD / 0.8 - 2.7e4 * SENSE_NODE), .K_SENSE(2.7e4),
-        .T0_REF(7.4e-9), .K_REF(2.7e4), .C_REF(302.0e-15), .ARRAY_32(41.6e-15),
+        .T0_REF(7.4e-9), .K_REF(2.7e4), .C_REF(302.0e-15), .SENSE_STEP(5.2e-15), .ARRAY_32(41.6e-15),
         .ARRAY_64(83.2e-15), .ARRAY_96(124.8e-15), .ARRAY_127(165.1e-15)
     ) model (
         .electrode(electrode), .trim_sense(trim_sense), .trim_ref(trim_ref),
@@ -79,7 +80,7 @@ module dhacf_counter_reset_tb;
 
     initial begin
         electrode = 330.0e-15;
-        trim_sense = 64;
+        trim_sense = 16;
         trim_ref = 64;
         gate_cycles = GATE_CYCLES;
         running = 1'b0;

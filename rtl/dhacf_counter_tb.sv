@@ -7,12 +7,13 @@ module dhacf_counter_case #(
     parameter real T0_REF = 7.4e-9,
     parameter real K_REF = 2.7e4,
     parameter real C_REF = 302.0e-15,
+    parameter real SENSE_STEP = 5.2e-15,
     parameter real ARRAY_32 = 41.6e-15,
     parameter real ARRAY_64 = 83.2e-15,
     parameter real ARRAY_96 = 124.8e-15,
     parameter real ARRAY_127 = 165.1e-15,
     parameter real ELECTRODE = 330.0e-15,
-    parameter int TRIM_SENSE = 64,
+    parameter int TRIM_SENSE = 16,
     parameter int TRIM_REF = 64,
     parameter int GATE_CYCLES = 1000,
     parameter int COUNTS = 2,
@@ -48,13 +49,14 @@ module dhacf_counter_case #(
 
     initial begin
         period_ref = simulated_period(T0_REF + K_REF * (C_REF + array(TRIM_REF)));
-        period_sense = simulated_period(T0_SENSE + K_SENSE * (ELECTRODE + array(TRIM_SENSE)));
+        period_sense = simulated_period(T0_SENSE + K_SENSE * (ELECTRODE + SENSE_STEP * TRIM_SENSE));
         ratio = 1.0 - period_ref / period_sense;
     end
 
     // model and counter
     real         electrode;
-    logic [6:0]  trim_sense, trim_ref;
+    logic [4:0]  trim_sense;
+    logic [6:0]  trim_ref;
     logic [17:0] gate_cycles;
     logic        rst_n;
     wire         sense_clk, ref_clk, beat;
@@ -63,8 +65,8 @@ module dhacf_counter_case #(
 
     dhacf_model #(
         .T0_SENSE(T0_SENSE), .K_SENSE(K_SENSE), .T0_REF(T0_REF), .K_REF(K_REF),
-        .C_REF(C_REF), .ARRAY_32(ARRAY_32), .ARRAY_64(ARRAY_64), .ARRAY_96(ARRAY_96),
-        .ARRAY_127(ARRAY_127)
+        .C_REF(C_REF), .SENSE_STEP(SENSE_STEP), .ARRAY_32(ARRAY_32), .ARRAY_64(ARRAY_64),
+        .ARRAY_96(ARRAY_96), .ARRAY_127(ARRAY_127)
     ) model (
         .electrode(electrode), .trim_sense(trim_sense), .trim_ref(trim_ref),
         .sense_clk(sense_clk), .ref_clk(ref_clk), .beat(beat)

@@ -96,3 +96,10 @@ def test_ripple_steps_fails_on_a_broken_beat(condition, monkeypatch):
     ripple_stand_in(monkeypatch, {}, edges=3)
     with pytest.raises(bench.BenchError, match="3 output edges"):
         bench.bench_ripple_steps(condition)
+
+
+@pytest.mark.parametrize("beat_hz", [0.0, -3.6e6])
+def test_chain_needs_a_faster_reference(condition, beat_hz):
+    with pytest.raises(bench.BenchError, match="reference ring the faster"):
+        bench.run_chain(condition, 0, beat_hz, "chain")
+    assert not (condition.folder / "chain").exists()

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from dhacf import flicker, model
-from tests.test_model import KNOWN
 
 H = 1e-9
 TAU = 1e-3
@@ -168,6 +167,12 @@ def test_flicker_run_refuses_a_gate_between_updates(tmp_path):
 
 # model without flicker
 
+# the pair of the counts below, whose sensing ring carried 128 fF of array at
+# mid-code, here 16 codes of 8 fF
+BEFORE = model.Fit(t0_sense=9e-9, k_sense=22e3, sense_step=8e-15, t0_ref=8e-9, k_ref=24e3,
+                   table=(0.0, 64e-15, 128e-15, 160e-15, 191e-15))
+
+
 @pytest.mark.parametrize("jitter_ref, jitter_sense, seed, counts, beat", [
     (0.0, 0.0, 1, [158, 159, 159, 158, 159, 158], 2163686.44),
     (300e-12, 200e-12, 1, [157, 159, 159, 161, 158, 160], 2136596.709),
@@ -176,6 +181,6 @@ def test_flicker_run_refuses_a_gate_between_updates(tmp_path):
 def test_model_without_flicker_keeps_its_counts(tmp_path, jitter_ref, jitter_sense, seed,
                                                 counts, beat):
     # counts of the model before the flicker was added
-    found = model.run_gates(tmp_path, KNOWN, KNOWN.trim_code(), 4000, jitter_ref, jitter_sense,
+    found = model.run_gates(tmp_path, BEFORE, BEFORE.trim_code(), 4000, jitter_ref, jitter_sense,
                             seed=seed, gates=6)
     assert found == (counts, beat)

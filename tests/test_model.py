@@ -5,8 +5,9 @@ import pytest
 
 from dhacf import logic, model, trim
 
-# a pair of rings with a known table, 2 fF a code below 64 and 1 fF above
-KNOWN = model.Fit(t0_sense=9e-9, k_sense=22e3, t0_ref=8e-9, k_ref=24e3,
+# a pair of rings with known arrays: the reference 2 fF a code below 64 and 1 fF
+# above, the sensing array 1.4 fF a code
+KNOWN = model.Fit(t0_sense=9e-9, k_sense=22e3, sense_step=1.4e-15, t0_ref=6.7e-9, k_ref=22e3,
                   table=(0.0, 64e-15, 128e-15, 160e-15, 191e-15))
 
 
@@ -17,13 +18,34 @@ def periods_of(fit):
     return periods
 
 
+def test_fit_runs_move_the_sensing_array_once():
+    moved = {name: run for name, run in model.FIT_RUNS.items() if run[1] != trim.SENSE_MID_CODE}
+    assert moved == {"code96": (96, 24, model.ELECTRODE)}
+    assert sorted(code_ref for code_ref, _, _ in model.FIT_RUNS.values()) == list(model.KNOTS)
+
+
 def test_fit_known_answer():
     found = model.fit(periods_of(KNOWN))
     assert found.k_sense == pytest.approx(22e3, rel=1e-9)
-    assert found.k_ref == pytest.approx(24e3, rel=1e-9)
+    assert found.sense_step == pytest.approx(1.4e-15, rel=1e-9)
+    assert found.k_ref == pytest.approx(22e3, rel=1e-9)
     assert found.t0_sense == pytest.approx(9e-9, rel=1e-9)
-    assert found.t0_ref == pytest.approx(8e-9, rel=1e-9)
+    assert found.t0_ref == pytest.approx(6.7e-9, rel=1e-9)
     assert found.table == pytest.approx(KNOWN.table, abs=1e-21)
+
+
+def test_fit_takes_the_sensing_slope_for_the_reference_ring():
+    # a reference ring 10% steeper is read as a table 10% larger, exact at the knots
+    steeper = model.Fit(t0_sense=9e-9, k_sense=22e3, sense_step=1.4e-15, t0_ref=6.7e-9,
+                        k_ref=24.2e3, table=KNOWN.table)
+    found = model.fit(periods_of(steeper))
+    assert found.k_ref == pytest.approx(22e3, rel=1e-9)
+    assert found.table == pytest.approx([value * 1.1 for value in KNOWN.table], abs=1e-21)
+    for code in model.KNOTS:
+        assert found.period_ref(code) == pytest.approx(steeper.period_ref(code), rel=1e-12)
+    for code in range(trim.SENSE_CODES):
+        assert found.period_sense(model.ELECTRODE, code) == pytest.approx(
+            steeper.period_sense(model.ELECTRODE, code), rel=1e-12)
 
 
 def test_fit_needs_every_run():
@@ -48,11 +70,34 @@ def test_fit_refuses_an_electrode_that_speeds_the_ring():
         model.fit(periods)
 
 
-def test_fit_refuses_a_period_that_is_not_positive():
+@pytest.mark.parametrize("shift", [0.0, -50e-12])
+def test_fit_refuses_a_sensing_array_that_speeds_the_ring(shift):
     periods = periods_of(KNOWN)
-    periods["code64"] = (0.0, periods["code64"][1])
-    with pytest.raises(model.ModelError, match="not positive"):
+    periods["code96"] = (periods["code96"][0], periods["code64"][1] + shift)
+    with pytest.raises(model.ModelError, match="sensing code 16 to 24"):
         model.fit(periods)
+
+
+@pytest.mark.parametrize("name, ring", [("code64", 0), ("code96", 1), ("code0", 1)])
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_fit_refuses_a_period_that_is_not_positive(name, ring, value):
+    periods = periods_of(KNOWN)
+    run = list(periods[name])
+    run[ring] = value
+    periods[name] = tuple(run)
+    with pytest.raises(model.ModelError, match=f"{name} has a period that is not positive"):
+        model.fit(periods)
+
+
+def test_sensing_array_is_linear_in_its_code():
+    assert KNOWN.sense_array(0) == 0.0
+    assert KNOWN.sense_array(31) == pytest.approx(43.4e-15)
+    assert KNOWN.period_sense(330e-15) == pytest.approx(9e-9 + 22e3 * (330e-15 + 22.4e-15))
+    assert KNOWN.period_sense(330e-15, 24) - KNOWN.period_sense(330e-15) == pytest.approx(
+        22e3 * 8 * 1.4e-15)
+    for code in (32, -1):
+        with pytest.raises(model.ModelError, match="sensing code"):
+            KNOWN.period_sense(330e-15, code)
 
 
 def test_array_interpolates_between_knots():

@@ -4,8 +4,9 @@ import pytest
 from dhacf import model, plots
 
 HEADER = "* slow\n.lib models.lib mos_ss\n.temp -40\n.param vdd=1.08\n"
-LOG = ("t0_sense_ns = 9\nk_sense_ps_per_ff = 22\nt0_ref_ns = 8\nk_ref_ps_per_ff = 24\n"
-       "array_32_ff = 64\narray_64_ff = 128\narray_96_ff = 160\narray_127_ff = 191\ncode = 40\n")
+LOG = ("t0_sense_ns = 9\nk_sense_ps_per_ff = 22\nsense_step_ff = 1.4\nt0_ref_ns = 8\n"
+       "k_ref_ps_per_ff = 24\narray_32_ff = 64\narray_64_ff = 128\narray_96_ff = 160\n"
+       "array_127_ff = 191\ncode = 40\n")
 
 
 def test_read_figures(tmp_path):
@@ -57,7 +58,10 @@ def test_fit_of_and_beat(tmp_path):
     (tmp_path / "command.log").write_text(LOG)
     fit = plots.fit_of(plots.read_figures(tmp_path / "command.log"))
     assert fit.k_sense == pytest.approx(22e3)
+    assert fit.k_ref == pytest.approx(24e3)
+    assert fit.sense_step == pytest.approx(1.4e-15)
     assert fit.table == pytest.approx((0, 64e-15, 128e-15, 160e-15, 191e-15))
+    assert fit.period_sense(330e-15) == pytest.approx(9e-9 + 22e3 * (330e-15 + 16 * 1.4e-15))
     beat = plots.beat_khz(fit, 40, np.array([330e-15, 334e-15]))
     # a heavier electrode slows the sensing ring, so the beat grows
     assert beat[1] > beat[0]
@@ -65,11 +69,13 @@ def test_fit_of_and_beat(tmp_path):
     assert beat[0] == pytest.approx(expected)
 
 
-def test_fit_of_refuses_a_missing_figure():
-    with pytest.raises(plots.PlotError, match="array_96_ff"):
-        plots.fit_of({"t0_sense_ns": 9, "k_sense_ps_per_ff": 22, "t0_ref_ns": 8,
-                      "k_ref_ps_per_ff": 24, "array_32_ff": 64, "array_64_ff": 128,
-                      "array_127_ff": 191})
+@pytest.mark.parametrize("missing", ["array_96_ff", "sense_step_ff", "k_ref_ps_per_ff"])
+def test_fit_of_refuses_a_missing_figure(tmp_path, missing):
+    (tmp_path / "command.log").write_text(LOG)
+    figures = plots.read_figures(tmp_path / "command.log")
+    del figures[missing]
+    with pytest.raises(plots.PlotError, match=missing):
+        plots.fit_of(figures)
 
 
 VALUES = ("row,where,value,unit,netlist\n"
@@ -109,10 +115,13 @@ def test_splice_replaces_one_block():
         plots.splice("intro\n", "table", "new\n")
 
 
-def test_array_table():
-    fit = model.Fit(9e-9, 22e3, 8e-9, 24e3, (0.0, 49e-15, 96.9e-15, 134.4e-15, 170.5e-15))
-    table = plots.array_table(fit)
-    assert "64    96.9" in table and "127   170.5" in table
+def test_array_table_is_the_reference_array():
+    fit = model.Fit(t0_sense=9e-9, k_sense=22e3, sense_step=1.4e-15, t0_ref=8e-9, k_ref=22e3,
+                    table=(0.0, 49e-15, 96.9e-15, 134.4e-15, 170.5e-15))
+    lines = plots.array_table(fit).splitlines()
+    assert lines[1] == "trim_ref code  capacitance (fF)"
+    assert "64             96.9" in lines and "127            170.5" in lines
+    assert len(lines) == 3 + 5 + 1
 
 
 @pytest.mark.parametrize("row, figures, expected", [
@@ -181,3 +190,11 @@ def test_resolution_against_gate_needs_the_noise():
     del figures["h_ref"]
     with pytest.raises(plots.PlotError, match="h_ref"):
         plots.resolution_against_gate(figures, np.array([1e-3]))
+
+
+def test_model_figures_print_the_sensing_step():
+    figures = {name: 1.0 for name in plots.MODEL_FIGURES}
+    figures["sense_step_ff"] = 1.43
+    lines = plots.model_figures({"tt": figures}).splitlines()
+    row = lines.index("   * - sensing array step, one code")
+    assert lines[row + 1:row + 3] == ["     - fF", "     - 1.43"]

@@ -187,15 +187,33 @@ def filled(code):
 
 def test_pin_parameters():
     pins = trim.pin_parameters(37)
+    assert sorted(pins) == sorted([f"tr{k}" for k in range(7)] + [f"ts{k}" for k in range(5)])
     assert [pins[f"tr{k}"] for k in range(7)] == [1, 0, 1, 0, 0, 1, 0]
-    assert [pins[f"ts{k}"] for k in range(7)] == [0] * 6 + [1]
-    assert [trim.pin_parameters(5, 96)[f"ts{k}"] for k in range(7)] == [0] * 5 + [1, 1]
+    assert [pins[f"ts{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+    assert [trim.pin_parameters(5, 24)[f"ts{k}"] for k in range(5)] == [0, 0, 0, 1, 1]
+    assert [trim.pin_parameters(5, 6)[f"ts{k}"] for k in range(5)] == [0, 1, 1, 0, 0]
+    assert [trim.pin_parameters(127, 31)[f"ts{k}"] for k in range(5)] == [1] * 5
+
+
+@pytest.mark.parametrize("code_sense", [32, 64, -1])
+def test_pin_parameters_refuse_a_sensing_code_outside_five_bits(code_sense):
+    with pytest.raises(TrimError, match=f"sensing code {code_sense} is outside 0..31"):
+        trim.pin_parameters(64, code_sense)
+
+
+def test_pair_folder_names_a_sensing_code_off_mid():
+    assert trim.pair_folder("fit", 96, 330e-15).name == "pair_code96_electrode330p000ff"
+    assert trim.pair_folder("fit", 96, 330e-15, 16).name == "pair_code96_electrode330p000ff"
+    assert trim.pair_folder("fit", 96, 330e-15, 24).name == \
+        "pair_code96_electrode330p000ff_sense24"
+    assert trim.pair_folder("fit", 0, 340e-15, 0).name == "pair_code0_electrode340p000ff_sense0"
 
 
 def test_pair_deck_filled():
     deck = filled(37)
     assert ".param tr0=1 tr1=0 tr2=1 tr3=0 tr4=0 tr5=1 tr6=0" in deck
-    assert ".param ts0=0 ts1=0 ts2=0 ts3=0 ts4=0 ts5=0 ts6=1" in deck
+    assert ".param ts0=0 ts1=0 ts2=0 ts3=0 ts4=1\n" in deck
+    assert "ts5" not in deck and "ts6" not in deck
     assert ".param electrode=3.3e-13 stop=140n step=50p" in deck
     assert f".include {(CASES / 'header_typical.spice').resolve()}" in deck
     assert f".include {(trim.PAIR_DECK.parent / 'macro.spice').resolve()}" in deck
@@ -253,3 +271,8 @@ def test_measure_pair_on_stand_in(tmp_path):
     assert trimmed[0] < heavy[0] / 1.1
     assert trimmed[1] == pytest.approx(heavy[1], rel=2e-3)
     assert (tmp_path / "pair_code64_electrode400p000ff" / "pair.dat").is_file()
+
+    # the stand-in's sensing pins load a gate each and move neither ring
+    sensed = trim.measure_pair(64, 400e-15, tmp_path, code_sense=31, **options)
+    assert sensed == pytest.approx(trimmed, rel=2e-3)
+    assert (tmp_path / "pair_code64_electrode400p000ff_sense31" / "pair.dat").is_file()

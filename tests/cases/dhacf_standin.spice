@@ -27,7 +27,7 @@ xbuffer_sense sense_tap sense_clk sense_b vdd vss standin_buffer
 xbuffer_ref ref_tap ref_clk ref_b vdd vss standin_buffer
 .ends
 
-.subckt dhacf electrode ts0 ts1 ts2 ts3 ts4 ts5 ts6 tr0 tr1 tr2 tr3 tr4 tr5 tr6
+.subckt dhacf electrode ts0 ts1 ts2 ts3 ts4 tr0 tr1 tr2 tr3 tr4 tr5 tr6
 + beat ref_clk sense_clk vdd vss
 xpair electrode tr6 sense_clk ref_clk vdd vss standin_pair
 xbeat ref_clk beat vdd vss standin_inverter
@@ -38,8 +38,6 @@ xs1 vss ts1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xs2 vss ts2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xs3 vss ts3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xs4 vss ts4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xs5 vss ts5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xs6 vss ts6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xr0 vss tr0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xr1 vss tr1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xr2 vss tr2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -12,8 +12,8 @@ beat-to-reference ratio times the gate length in reference cycles.
 ```
             ro_pair (rings and arrays on vdd_ring, tap buffers on vdd)
  electrode ─┬─ ring_osc S ─┬─ tap_buffer ── sense, sense_b ──┐
-            └─ trim_array  └─ tap_buffer ── sense_clk         ▼
-               (trim_sense, held at 1000000)            tg_mixer ── rc_lowpass ── schmitt ── beat
+            └─ sense_array └─ tap_buffer ── sense_clk         ▼
+               (trim_sense, held at 10000)              tg_mixer ── rc_lowpass ── schmitt ── beat
  c_ref ─────┬─ ring_osc R ─┬─ tap_buffer ── ref, ref_b ──────┘
             └─ trim_array  └─ tap_buffer ── ref_clk
                (trim_ref)
@@ -24,9 +24,11 @@ between two set trip points, and the third stage charges it through an rppd
 resistor. The period is then set mostly by that resistor and the node
 capacitance, which makes the beat ratio follow the electrode and little else.
 rppd keeps its value within 10% over process and moves by 170 ppm/K, so the
-ring runs at 41 to 70 MHz over all corners and temperatures. Each trim array
-is 127 unit cells, a 1.15 um cap_cmim with its own switch, so no wire is shared
-between bits and the steps stay within 1.0 to 1.6 fF at typical. The clock
+ring runs at 42 to 67 MHz over all corners and temperatures. The reference
+ring's trim array is 127 unit cells, a 1.15 um cap_cmim with its own switch, so
+no wire is shared between bits, and a vss fence round every bottom plate keeps
+the steps within 0.89 to 1.07 fF at typical. The sensing ring carries a
+five-bit array of 31 such units, held at mid-code. The clock
 outputs sense_clk and ref_clk come from buffers of their own on each ring's
 tap, and the production trim procedure measures both rings there.
 
@@ -109,51 +111,68 @@ the figure and the reason, and are printed by every CI run.
 
 ## Layout
 
-ro_pair is drawn by `layout/ro_pair.tcl`, one Magic script that places the
-kit's generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and draws every
-wire. `make layout` writes `build/layout/ro_pair.gds` and adds the EXTBlock
-marker that Magic leaves off rppd (`layout/gds_markers.py`). The block is
-161.0 x 61.4 um, 9878 um^2.
+ro_pair is drawn by short Magic scripts, one a block, that place the kit's
+generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and draw every wire:
+`layout/ring_osc.tcl`, `layout/tap_buffer.tcl`, `layout/trim_array.tcl` (with
+the unit cell), `layout/sense_array.tcl`, and `layout/ro_pair.tcl`, which
+sources them, places the blocks and wires them. `make layout` writes
+`build/layout/ro_pair.gds` and adds the EXTBlock marker that Magic leaves off
+rppd (`layout/gds_markers.py`). The block is 167.0 x 61.4 um, 10248 um^2.
 
 ![ro_pair as drawn](doc/ro_pair_layout.png)
 
 The picture is made by `make picture` from the GDS. The rings sit in the
-middle with their four tap buffers between them, and each ring's trim array
-lies on its outer side. The reference side is the mirror image of the sensing
-side. c_ref's two halves sit between the reference array and its ring, above
-and below the node strip, and the sensing side leaves that space free. Each
-array is 8 x 16 unit cells at 3.28 um pitch inside a ring of 48 dummy
-capacitors on vss. A unit is a 1.15 um cap_cmim with its own 1.5/0.13 um
-switch under it. Bit 6 fills the checkerboard and the lower bits are spread
-about the centre, each with its share of places beside the dummy ring. The
-128th place holds a unit whose switch gate is tied to vss (xdead). The bit
-lines run under the capacitors on Metal2, and node runs on a TopMetal1 strip
-over each column. Each ring has a substrate-tap ring, dummy fingers on their
-rails at the ends of its stage-1 rows, and its n-well on vdd_ring. The tap
-buffers have n-wells of their own on vdd.
+middle with their four tap buffers between them, mirrored about the centre
+line together with their loaded-node routes. The reference array lies on the
+outer side of the reference ring, with c_ref's two halves between them, above
+and below the node strip. The sensing array lies at the same distance on the
+other side, and the room between it and its ring is left empty. Each array
+sits inside a ring of dummy capacitors on vss, at 3.28 um pitch: the reference
+array is 8 x 16 places, the sensing array 4 x 8. A unit is a 1.15 um cap_cmim
+with its own 1.5/0.13 um switch under it. The largest bit fills the
+checkerboard and the lower bits are spread about the centre, each with its
+share of places beside the dummy ring. The last place holds a unit whose switch
+gate is tied to vss (xdead). In the reference array a 0.2 um vss Metal5 mesh
+runs in every gap between bottom plates. The bit lines run under the
+capacitors on Metal2, and node runs on a TopMetal1 strip over each column. Each
+ring has a substrate-tap ring, dummy fingers on their rails at the ends of its
+stage-1 rows, and its n-well on vdd_ring. The tap buffers have n-wells of their
+own on vdd.
 
 | port | layer | place |
 |---|---|---|
 | electrode, load_r | TopMetal1 | node strip between each array and its ring |
-| ts0 .. ts6, tr0 .. tr6 | Metal2 | bottom edge, under each array |
+| ts0 .. ts4, tr0 .. tr6 | Metal2 | bottom edge, under each array |
 | sense, sense_b, ref, ref_b, sense_clk, ref_clk | Metal2 | tap buffer outputs, centre |
 | vdd_ring, vdd | Metal4 | separate rails at the top edge, centre |
 | vss | Metal1 | rail along the bottom edge |
 
 `signoff run signoff/ro_pair.toml` passes (SIGNOFF PASS in the CI run above).
-The kit's KLayout deck finds no error, LVS matches 576 devices and 24 ports,
-and the reference ring with both arrays at mid-code runs at 55.9 MHz at tt,
-41.3 MHz at slow, 69.8 MHz at fast, 55.6 MHz at xff and 54.6 MHz at xss
-(limit above 20 MHz). Its planted fault, one bit-5 unit entered as bit 4 in
-the bit table, is caught by LVS.
+The kit's KLayout deck finds no error, LVS matches 384 devices and 22 ports,
+and with both arrays at mid-code the reference ring runs at 56.1 MHz at tt,
+42.8 MHz at slow, 68.0 MHz at fast, 56.2 MHz at xff and 54.4 MHz at xss (limit
+above 20 MHz). Its planted fault, one bit-5 unit of the reference array entered
+as bit 4 in the bit table, is caught by LVS.
 
-`make wiring` gives 55.8 fF of extracted wiring on electrode and 58.8 fF on
-load_r. The array alone carries 47.9 fF on its node (`python3 -m dhacf.wiring`
-on the extraction of `make trim_step`), so the route from the array to the
-ring adds 7.9 fF on the sensing node. load_r has 3 fF more to vss, next to
-c_ref's bottom plates. `make trim_step` on the extracted array at typical
-gives every step between 1.000 and 1.575 fF, monotonic, with 157.7 fF at code
-0, 251.1 fF at code 64 and 324.2 fF at code 127.
+`make trim_step` draws each array alone, extracts it and reads its capacitance
+at every code in AC at 55 MHz. Both are monotonic.
+
+| array, capacitors | steps, fF | code 0 | mid-code | full code |
+|---|---|---|---|---|
+| reference, typical | 0.891 to 1.069, mean 1.005 | 205.1 fF | 270.4 fF | 332.7 fF |
+| reference, wcs | 1.017 to 1.203, mean 1.136 | | | |
+| reference, bcs | 0.765 to 0.933, mean 0.872 | | | |
+| sensing, typical | 1.125 to 1.645, mean 1.298 | 43.1 fF | 65.9 fF | 83.3 fF |
+| sensing, wcs | 1.267 to 1.815, mean 1.451 | | | |
+| sensing, bcs | 0.980 to 1.464, mean 1.139 | | | |
+
+`make wiring` gives 23.4 fF of extracted wiring on electrode and 66.2 fF on
+load_r. The arrays alone carry 15.1 fF (sensing) and 56.2 fF (reference) on
+their nodes, so the route from the sensing array to its ring adds 8.3 fF. The
+ring's own capacitance on its loaded node between the trip points is 64.4 to
+71.7 fF (schematic, typical, the same target). The sensing node at mid-code is
+therefore about 330 + 65.9 + 8.3 + 64 to 72 = 469 to 476 fF, against about
+660 fF with the seven-bit sensing array.
 
 ## Set-up and commands
 
@@ -178,9 +197,9 @@ failing item is on the pending list. The layout is built from its script before
 
 | target | what it runs |
 |---|---|
-| `layout` | ro_pair's GDS from `layout/ro_pair.tcl`, with the rppd marker added |
+| `layout` | ro_pair's GDS from the scripts in `layout/`, with the rppd marker added |
 | `picture` | `doc/ro_pair_layout.png` from that GDS |
-| `wiring` | extraction of ro_pair and the wiring capacitance of both loaded nodes |
+| `wiring` | extraction of ro_pair and the wiring capacitance of both loaded nodes, and the ring's own capacitance on its loaded node (schematic, typical) |
 | `chain` | the chain bench at typical |
 | `model` | the model bench at typical: fit on the extracted core, noise of both trip points, beat against the transistors, resolution |
 | `logic` | the self-checking bench of dhacf_counter around the model and the reset test in Icarus, printing failures and unknown outputs |
@@ -192,7 +211,8 @@ failing item is on the pending list. The layout is built from its script before
 | `signoff` | `signoff run` on every configuration at once, each log printed whole once all have ended |
 | `pending` | prints `signoff/pending` |
 | `test` | `unit` beside `signoff`, then `pending` |
-| `trim_step` | the trim array drawn alone and extracted, then its AC capacitance at every code, typical: every step, the largest and monotonicity |
+| `trim_step` | each array drawn alone and extracted, then its AC capacitance at every code at tt, slow and fast: every step, the largest and monotonicity |
+| `supply_spread` | the supply bench on 20 mismatch samples of seed 2 at slow and fast, and their mean, sigma and worst (`python3 -m dhacf.spread`) |
 | `crossings` | start, sense, supply and chain at ff, 1.08 V, 125 C with bcs passives |
 | `trim_probe` | layout, kit DRC, extraction and plate capacitance of one trim unit |
 
