@@ -23,20 +23,24 @@ GATES = 20
 QUIET_SHORTER = 10
 
 # fit runs: reference code, sensing code, electrode
-# The reference ring is read at the knots of its array table, the sensing ring
-# at an electrode step and at a step of its own array. Sensing code 24 adds bit
-# 3 to mid-code, eight units or about as much as the electrode step, so both
-# steps are read with the same margin over the runs' numerical error.
-ELECTRODE_STEP = 10e-15
+# The reference ring is read at the knots of its array table. The sensing ring
+# is read at mid-code twice, 50 fF either side of the electrode for its slope,
+# and at the top of its own array. Two rings within about 1% of each other pull
+# each other's frequency (0.05% at 0.2% apart, at slow and xff with both arrays
+# at mid-code), so every run keeps them 2.5% or more apart at every corner.
+ELECTRODE_CLEAR = 50e-15
 KNOTS = (0, 32, 64, 96, 127)
-SENSE_STEP_CODE = 24
+SENSE_TOP_CODE = trim.SENSE_CODES - 1
 FIT_RUNS = {
-    "code0": (0, trim.SENSE_MID_CODE, ELECTRODE + ELECTRODE_STEP),
+    "code0": (0, trim.SENSE_MID_CODE, ELECTRODE),
     "code32": (32, trim.SENSE_MID_CODE, ELECTRODE),
-    "code64": (64, trim.SENSE_MID_CODE, ELECTRODE),
-    "code96": (96, SENSE_STEP_CODE, ELECTRODE),
-    "code127": (127, trim.SENSE_MID_CODE, ELECTRODE),
+    "code64": (64, SENSE_TOP_CODE, ELECTRODE),
+    "code96": (96, trim.SENSE_MID_CODE, ELECTRODE + ELECTRODE_CLEAR),
+    "code127": (127, trim.SENSE_MID_CODE, ELECTRODE - ELECTRODE_CLEAR),
 }
+
+# the run whose loaded-node slopes convert each ring's trip-point noise
+SLOPE_RUNS = {"sense": "code32", "ref": "code64"}
 
 # c_ref as drawn, two 9.93 um cap_cmim plates, an estimate
 # It only offsets the reference ring's load, and t0_ref absorbs any error in it.
@@ -95,15 +99,16 @@ def fit(periods):
         if any(not value > 0 for value in periods[name]):
             raise ModelError(f"fit run {name} has a period that is not positive")
 
-    # sensing ring at mid-code and 330 fF, read three times
-    sense = float(np.mean([periods[name][1] for name in ("code32", "code64", "code127")]))
-    k_sense = (periods["code0"][1] - sense) / ELECTRODE_STEP
+    # sensing ring at mid-code and 330 fF, its slope across 100 fF of electrode,
+    # and its array's mean step from mid-code to the top
+    sense = float(np.mean([periods[name][1] for name in ("code0", "code32")]))
+    k_sense = (periods["code96"][1] - periods["code127"][1]) / (2 * ELECTRODE_CLEAR)
     if k_sense <= 0:
         raise ModelError("the sensing period does not grow with the electrode")
-    sense_step = (periods["code96"][1] - sense) / k_sense / (SENSE_STEP_CODE - trim.SENSE_MID_CODE)
+    sense_step = (periods["code64"][1] - sense) / k_sense / (SENSE_TOP_CODE - trim.SENSE_MID_CODE)
     if sense_step <= 0:
         raise ModelError(f"the sensing period does not grow from sensing code "
-                         f"{trim.SENSE_MID_CODE} to {SENSE_STEP_CODE}")
+                         f"{trim.SENSE_MID_CODE} to {SENSE_TOP_CODE}")
 
     # reference ring
     # It is the sensing ring's cell with nearly the same loaded node, so it takes
@@ -319,14 +324,16 @@ def bench_model(condition):
     bench.report("lower_trip_v", lower.level)
     fits = (report_spectrum("upper", upper_spectrum), report_spectrum("lower", lower_spectrum))
 
-    # each ring's noise, through its loaded node's slopes at mid-code
-    code_ref, code_sense, electrode = FIT_RUNS["code64"]
-    time, nodes = measure.read_wrdata(
-        trim.pair_folder(folder, code_ref, electrode, code_sense) / "nodes.dat",
-        names=["v(electrode)", "v(xdut.xpair.load_r)"])
+    # each ring's noise, through its loaded node's slopes, the sensing ring at
+    # mid-code and the reference at code 64
     rings, allan = {}, {}
-    for ring, node, frequency in (("sense", "v(electrode)", frequencies["code64"][1]),
-                                  ("ref", "v(xdut.xpair.load_r)", frequencies["code64"][0])):
+    for ring, node, side in (("sense", "v(electrode)", 1), ("ref", "v(xdut.xpair.load_r)", 0)):
+        name = SLOPE_RUNS[ring]
+        code_ref, code_sense, electrode = FIT_RUNS[name]
+        time, nodes = measure.read_wrdata(
+            trim.pair_folder(folder, code_ref, electrode, code_sense) / "nodes.dat",
+            names=["v(electrode)", "v(xdut.xpair.load_r)"])
+        frequency = frequencies[name][side]
         rings[ring] = ring_noise(frequency, time, nodes[node], (upper, lower), fits,
                                  condition.temp, bench.PAIR_FIRST["skip_s"])
         allan[ring] = flicker.allan_variance(rings[ring].spectrum(), GATE_S)

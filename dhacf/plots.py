@@ -92,6 +92,8 @@ SOURCES = {
     "flow_slack_fast": "routed counter",
     "flow_violations": "routed counter",
     "counter_power": "routed counter",
+    "trip_upper": "schematic ring",
+    "trip_lower": "schematic ring",
 }
 
 

@@ -138,7 +138,8 @@ Trim procedure
 The production procedure (``dhacf/trim.py``) measures ``ref_clk`` and
 ``sense_clk`` with the macro's own loads. It reads the beat-to-reference ratio
 (f_ref - f_s)/f_ref at code 64 of ``trim_ref`` and takes a first guess from
-the drawn array's slope, about 1.8e-3 a code below 64 and 1.4e-3 above. It
+the drawn array's slope, about 1.8e-3 a code below 64, where the slow corner
+trims, and 1.4e-3 above, where the fast corner trims. It
 then measures the code that a secant through the two codes nearest 0.04 points
 to, until that code has been measured. The nearest code is kept once the ratio
 there lies within a third of a step of 0.04, because no step of the drawn array

@@ -18,9 +18,15 @@ def periods_of(fit):
     return periods
 
 
-def test_fit_runs_move_the_sensing_array_once():
-    moved = {name: run for name, run in model.FIT_RUNS.items() if run[1] != trim.SENSE_MID_CODE}
-    assert moved == {"code96": (96, 24, model.ELECTRODE)}
+def test_fit_runs_keep_the_rings_apart():
+    # with both arrays at mid-code the reference runs from 0.1% to 7% faster over
+    # the corners, and no run may bring the rings within 2.5% of each other
+    step = 1.3e-15
+    for mid_ratio, per_code in ((0.001, -1.9e-3), (0.04, -1.6e-3), (0.07, -1.4e-3)):
+        for code_ref, code_sense, electrode in model.FIT_RUNS.values():
+            ratio = (mid_ratio + per_code * (code_ref - trim.MID_CODE)
+                     + 1.7e-3 * ((code_sense - trim.SENSE_MID_CODE) * step + electrode - model.ELECTRODE) * 1e15)
+            assert abs(ratio) >= 0.025, (code_ref, code_sense, electrode, mid_ratio)
     assert sorted(code_ref for code_ref, _, _ in model.FIT_RUNS.values()) == list(model.KNOTS)
 
 
@@ -57,28 +63,30 @@ def test_fit_needs_every_run():
 
 def test_fit_refuses_a_falling_reference():
     periods = periods_of(KNOWN)
-    periods["code32"], periods["code64"] = periods["code64"], periods["code32"]
+    (ref32, sense32), (ref64, sense64) = periods["code32"], periods["code64"]
+    periods["code32"], periods["code64"] = (ref64, sense32), (ref32, sense64)
     with pytest.raises(model.ModelError, match="reference period"):
         model.fit(periods)
 
 
 def test_fit_refuses_an_electrode_that_speeds_the_ring():
     periods = periods_of(KNOWN)
-    ref, sense = periods["code0"]
-    periods["code0"] = (ref, sense - 1e-9)
+    periods["code96"], periods["code127"] = ((periods["code96"][0], periods["code127"][1]),
+                                             (periods["code127"][0], periods["code96"][1]))
     with pytest.raises(model.ModelError, match="electrode"):
         model.fit(periods)
 
 
 @pytest.mark.parametrize("shift", [0.0, -50e-12])
 def test_fit_refuses_a_sensing_array_that_speeds_the_ring(shift):
+    # the sensing period at code 31 set to, or below, the mid-code period
     periods = periods_of(KNOWN)
-    periods["code96"] = (periods["code96"][0], periods["code64"][1] + shift)
-    with pytest.raises(model.ModelError, match="sensing code 16 to 24"):
+    periods["code64"] = (periods["code64"][0], KNOWN.period_sense(model.ELECTRODE) + shift)
+    with pytest.raises(model.ModelError, match="sensing code 16 to 31"):
         model.fit(periods)
 
 
-@pytest.mark.parametrize("name, ring", [("code64", 0), ("code96", 1), ("code0", 1)])
+@pytest.mark.parametrize("name, ring", [("code64", 0), ("code96", 1), ("code127", 1)])
 @pytest.mark.parametrize("value", [0.0, -1e-9])
 def test_fit_refuses_a_period_that_is_not_positive(name, ring, value):
     periods = periods_of(KNOWN)
