@@ -79,31 +79,33 @@ fitted it on the extracted core, and the sensing array's step.
 
 .. characteristics-array begin
 
-Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at 07a3d12.
+Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at 3ac1e8b, the reference array against code 0.
 
-====  ==================
-code  capacitance (fF)
-====  ==================
-0     0.0
-32    49.2
-64    97.3
-96    134.8
-127   171.0
-====  ==================
+=============  ==================
+trim_ref code  capacitance (fF)
+=============  ==================
+0              0.0
+32             34.1
+64             67.7
+96             99.8
+127            130.5
+=============  ==================
 
 .. characteristics-array end
 
 The trim procedure picked these reference codes in the CI run of ``.ci/run``
-at 07a3d12, on the extracted core. The nominal code is the chain bench's, and
-the range is the trim bench's over 10 fixed-seed mismatch samples.
+at 3ac1e8b, on the extracted core. The nominal code is the chain bench's, and
+the range is the trim bench's over 10 fixed-seed mismatch samples. The step
+between the chosen code and the nearest other code measured was 1.17 to 1.27 fF
+of electrode at slow and 0.90 to 1.00 fF at fast.
 
 ======  ============  =====================
 corner  nominal code  mismatch samples
 ======  ============  =====================
-tt      61
-slow    43            35 to 54
-fast    87            76 to 100
-xff     44
+tt      63
+slow    44            42 to 49
+fast    88            85 to 92
+xff     45
 xss     87
 ======  ============  =====================
 
@@ -166,7 +168,7 @@ each row runs at.
 
 .. characteristics begin
 
-Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 07a3d12.
+Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 3ac1e8b.
 
 .. list-table::
    :header-rows: 1
@@ -181,99 +183,99 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 07a3d12.
      - corners
      - source
    * - beat at the Schmitt output against f_ref - f_s, trimmed, 330 fF electrode
-     - 0.0661
-     - 0.0661
-     - 0.0661
+     - 0.0328
+     - 0.0328
+     - 0.0328
      - %
      - at most 1
      - met
      - tt
      - extracted core
    * - beat at the Schmitt output against f_ref - f_s, trimmed, 330 fF electrode
-     - 0.0365
-     - 0.0661
-     - 0.204
+     - 0.00855
+     - 0.0328
+     - 0.152
      - %
      - at most 1
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - both rings swing rail to rail, from the start of a 1 us supply ramp
-     - 0.891
-     - 0.906
-     - 0.934
+     - 0.896
+     - 0.901
+     - 0.923
      - us
      - at most 2
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - beat change for a 4 fF step on the sensing electrode, trimmed
-     - 47.9
+     - 67.5
      - 
-     - 85.4
+     - 110
      - kHz/fF
      - at least 40
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - beat-to-reference ratio moves from 1.08 to 1.32 V
-     - 1.2
-     - 1.2
-     - 1.83
+     - 1.31
+     - 1.48
+     - 2.17
      - %
      - at most 3
      - met
      - tt, slow, fast, xff, xss
      - extracted core
    * - beat shift with 50 mV square ripple at 20 MHz on the supply
-     - 1.21
-     - 1.21
-     - 1.21
+     - 0.469
+     - 0.469
+     - 0.469
      - %
      - at most 5
      - met
      - tt
      - extracted core
    * - residual after trim, electrode-equivalent, fixed-seed mismatch
-     - 0.042
+     - 0.0324
      - 
-     - 0.944
+     - 0.539
      - fF
      - at most 1
      - met
      - slow, fast, 20 samples
      - extracted core
    * - offset before trim, electrode-equivalent, reported
-     - 14.1
+     - 17.8
      - 
-     - 51.3
+     - 27.2
      - fF
      - reported
      - reported
      - slow, fast, 20 samples
      - extracted core
    * - 3-sigma resolution over the 1 ms gate, quantization included, model
-     - 103
-     - 137
-     - 188
+     - 65.1
+     - 88.5
+     - 118
      - aF
      - at most 200
      - met
      - tt, slow, fast, xff, xss
      - model
    * - supply power of the whole chain, trimmed
-     - 0.142
-     - 0.142
-     - 0.142
+     - 0.127
+     - 0.127
+     - 0.127
      - mW
      - at most 0.3
      - met
      - tt
      - extracted core
    * - model beat frequency against the transistors at the same corner
-     - 0.0573
-     - 0.0573
-     - 0.255
+     - 0.149
+     - 0.324
+     - 0.605
      - %
      - at most 3
      - met
@@ -325,23 +327,41 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 07a3d12.
      - tt
      - routed counter
    * - beat-to-reference ratio moves from -40 to 125 C
-     - 7.94
-     - 9.05
-     - 9.76
+     - 8.32
+     - 10.2
+     - 11.3
      - %
      - at most 5 (stretch)
      - missed, stretch
      - tt, slow, fast, xff, xss
      - extracted core
    * - supply_ratio on fixed-seed mismatch samples, each trimmed at its own corner
-     - 0.486
+     - 1.12
      - 
-     - 3.6
+     - 4.98
      - %
      - at most 3
      - open
      - slow, fast, 10 samples
      - extracted core
+   * - stage 1's upper trip point as a fraction of the ring supply, schematic
+     - 0.611
+     - 0.632
+     - 0.651
+     - 
+     - at least 0.55 and at most 0.7
+     - met
+     - tt, slow, fast, xff, xss
+     - schematic ring
+   * - stage 1's lower trip point as a fraction of the ring supply, schematic
+     - 0.257
+     - 0.263
+     - 0.272
+     - 
+     - at least 0.2 and at most 0.32
+     - met
+     - tt, slow, fast, xff, xss
+     - schematic ring
    * - dhacf_counter as routed, typical library, 56.1 MHz reference, 2.2 MHz beat, activity from a simulated 1 ms gate
      - 0.068
      - 0.068
@@ -354,12 +374,33 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 07a3d12.
 
 .. characteristics end
 
+The table below sets the main figures of the CI run of ``.ci/run`` at 3ac1e8b
+beside those of the CI run at 07a3d12, whose sensing ring carried a seven-bit
+array held at mid-code, the same as the reference's, on the extracted core of
+each.
+
+==========================================  ================  ================
+figure, worst over the corners               3ac1e8b           07a3d12
+==========================================  ================  ================
+sensing node at mid-code                     about 470 fF      about 660 fF
+sensitivity, kHz/fF (slow, 125 C)            67.5              47.9
+resolution, model with flicker, expected     65 to 118 aF      103 to 188 aF
+trim step at slow, electrode                 1.17 to 1.27 fF   1.66 to 1.94 fF
+trim residual, 10 samples                    0.54 fF           0.94 fF
+supply ratio, 1.08 to 1.32 V                 2.17% (fast)      1.83% (fast)
+supply ratio, 5 mismatch samples             4.98% (slow)      3.60% (slow)
+ripple, 50 mV at 20 MHz                      0.47%             1.21%
+chain power, typical                         0.127 mW          0.142 mW
+model against transistors                    0.60% (xff)       0.255% (xss)
+temperature ratio (stretch)                  11.3% (slow)      9.8% (slow)
+==========================================  ================  ================
+
 The model bench prints more figures at each corner, fitted on the extracted
 core and checked against a transistor run at the code that the model picks.
 
 .. characteristics-model begin
 
-Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 07a3d12.
+Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 3ac1e8b.
 
 .. list-table::
    :header-rows: 1
@@ -373,158 +414,165 @@ Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 0
      - xss
    * - trim_ref code that the model picks
      - 
-     - 61
-     - 43
-     - 87
+     - 63
      - 44
+     - 88
+     - 45
      - 87
    * - reference frequency at that code, transistors
      - MHz
      - 56.2
-     - 43.1
-     - 67.8
-     - 58
-     - 53.1
+     - 44.6
+     - 65.7
+     - 58.4
+     - 52.6
    * - beat at that code, transistors
      - kHz
-     - 2.2e+03
-     - 1.75e+03
-     - 2.68e+03
-     - 2.28e+03
-     - 2.1e+03
+     - 2.24e+03
+     - 1.81e+03
+     - 2.6e+03
+     - 2.3e+03
+     - 2.13e+03
    * - beat at that code, model
      - kHz
-     - 2.2e+03
-     - 1.75e+03
-     - 2.69e+03
-     - 2.28e+03
-     - 2.11e+03
+     - 2.24e+03
+     - 1.82e+03
+     - 2.61e+03
+     - 2.31e+03
+     - 2.13e+03
    * - sensitivity at 330 fF, model
      - kHz/fF
-     - 64.7
-     - 50.9
-     - 75.3
-     - 68.4
-     - 58.5
+     - 88.2
+     - 73
+     - 98.3
+     - 94.2
+     - 78.3
    * - sensing period slope k
      - ps/fF
-     - 22.2
-     - 29.7
-     - 17.8
-     - 22.1
-     - 22.5
+     - 30.3
+     - 39.9
+     - 24.7
+     - 30
+     - 30.7
+   * - sensing array step, one code
+     - fF
+     - 1.17
+     - 1.32
+     - 1.03
+     - 1.33
+     - 1.01
    * - stage-1 upper trip point
      - V
-     - 0.766
-     - 0.711
-     - 0.811
-     - 0.846
-     - 0.683
+     - 0.758
+     - 0.703
+     - 0.806
+     - 0.837
+     - 0.676
    * - stage-1 lower trip point
      - V
-     - 0.318
-     - 0.296
-     - 0.346
+     - 0.315
+     - 0.293
      - 0.342
-     - 0.294
+     - 0.339
+     - 0.29
    * - upper trip point flicker at 1 Hz, input-referred, estimate
      - uV/sqrt(Hz)
+     - 8.86
+     - 7.24
+     - 10.8
+     - 7.93
      - 10.5
-     - 8.88
-     - 12.9
-     - 9.28
-     - 12.6
    * - lower trip point flicker at 1 Hz, input-referred, estimate
      - uV/sqrt(Hz)
-     - 13.6
-     - 10.5
-     - 19.2
-     - 12.8
-     - 15.5
+     - 12
+     - 9.48
+     - 16.2
+     - 11.1
+     - 13.7
    * - flicker level h of the sensing ring, S_y = h/f, estimate
      - 
-     - 4.79e-10
-     - 2.68e-10
-     - 8.66e-10
-     - 4.49e-10
-     - 5.75e-10
+     - 3.66e-10
+     - 2.05e-10
+     - 6.19e-10
+     - 3.42e-10
+     - 4.36e-10
    * - flicker level h of the reference ring, S_y = h/f, estimate
      - 
-     - 4.67e-10
-     - 2.68e-10
-     - 8.18e-10
-     - 4.49e-10
-     - 5.41e-10
+     - 3.57e-10
+     - 2.05e-10
+     - 5.83e-10
+     - 3.41e-10
+     - 4.08e-10
    * - Allan deviation of the reference ring at 1 ms, estimate
      - ppm
-     - 25.3
-     - 19.4
-     - 33.5
-     - 24.8
-     - 27.2
+     - 22.1
+     - 17
+     - 28.2
+     - 21.6
+     - 23.7
    * - white period jitter, sensing ring, estimate
      - ps rms
-     - 4.12
-     - 14.8
-     - 3.55
-     - 3.1
-     - 5.46
+     - 4.33
+     - 12.8
+     - 3.92
+     - 3.36
+     - 5.66
    * - white period jitter, reference ring, estimate
      - ps rms
-     - 4.01
-     - 14.8
+     - 4.21
+     - 12.8
+     - 3.69
      - 3.36
-     - 3.1
-     - 5.14
+     - 5.31
    * - reference phase noise at 1 kHz, estimate
      - dBc/Hz
-     - -31.4
-     - -36.1
-     - -27
-     - -31.6
-     - -30.9
+     - -32.5
+     - -37
+     - -28.7
+     - -32.7
+     - -32.2
    * - reference phase noise at 1 MHz, estimate
      - dBc/Hz
-     - -115
-     - -108
+     - -114
+     - -109
      - -112
      - -116
      - -113
    * - Allan deviation of the beat at 1 ms, estimate
      - Hz
-     - 1.98e+03
-     - 1.13e+03
-     - 3.24e+03
-     - 1.95e+03
-     - 2.06e+03
+     - 1.73e+03
+     - 1.03e+03
+     - 2.66e+03
+     - 1.72e+03
+     - 1.78e+03
    * - resolution, flicker alone, expected
      - aF
-     - 136
-     - 99.6
-     - 188
-     - 129
-     - 154
+     - 87.1
+     - 62.9
+     - 118
+     - 82.4
+     - 99.2
    * - resolution, quantization alone
      - aF
-     - 18.3
-     - 24.8
-     - 15.7
-     - 19.5
-     - 19.6
+     - 15.5
+     - 15.4
+     - 11.8
+     - 14.5
+     - 16.1
    * - resolution, one seeded record of 20 gates
      - aF
-     - 122
-     - 92.3
-     - 171
-     - 120
-     - 133
+     - 75
+     - 59.9
+     - 104
+     - 70.3
+     - 90.3
    * - resolution, expected, all three
      - aF
-     - 137
-     - 103
-     - 188
-     - 131
-     - 155
+     - 88.5
+     - 65.1
+     - 118
+     - 83.7
+     - 101
 
 .. characteristics-model end
 
@@ -567,29 +615,32 @@ stepped by a twentieth of a count after each gate. One seeded record of 20
 gates scatters by about 25% about that value and is printed beside it.
 
 The devices with the largest share of stage 1's output noise at typical are
-stage 1's own. xn1 and xn2 lead at the upper trip point and xp1 and xp2 at the
-lower, and no tap-buffer device comes among the first three at any corner of
-the CI run.
+stage 1's own. xn1 and xn2 lead at the upper trip point and xp2, xp3 and xp1
+at the lower, and no tap-buffer device comes among the first three at any
+corner of the CI run.
 
 .. characteristics-noise begin
 
-Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of CI run of .ci/run at 07a3d12, an estimate from .noise.
+Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of CI run of .ci/run at 3ac1e8b, an estimate from .noise.
 
 ===========  =========  ==============================================
 trip point   frequency  largest devices (share of output noise)
 ===========  =========  ==============================================
-upper        10 Hz      xring.xn1 47%, xring.xn2 24%, xring.xn3 14%
-upper        1 MHz      xring.xp1 41%, xring.xn2 32%, xring.xn1 18%
-lower        10 Hz      xring.xp2 37%, xring.xp1 36%, xring.xp3 19%
-lower        1 MHz      xring.xp2 50%, xring.xn1 21%, xring.xp1 16%
+upper        10 Hz      xring.xn1 36%, xring.xn2 34%, xring.xn3 20%
+upper        1 MHz      xring.xp1 40%, xring.xn2 34%, xring.xn1 14%
+lower        10 Hz      xring.xp2 47%, xring.xp3 25%, xring.xp1 23%
+lower        1 MHz      xring.xp2 52%, xring.xn1 20%, xring.xp3 14%
 ===========  =========  ==============================================
 
 .. characteristics-noise end
 
-The resolution row reads 103 to 188 aF over the five corners in the CI run of
-``.ci/run`` at 07a3d12 (the model's table above), within the 200 aF limit at
-each, and flicker alone gives 100 to 188 aF of it. The hot corners are the
-worst, because stage 1's flicker grows with temperature.
+The resolution row reads 65 to 118 aF over the five corners in the CI run of
+``.ci/run`` at 3ac1e8b (the model's table above), within the 200 aF limit at
+each, and flicker alone gives 63 to 118 aF of it. It was 103 to 188 aF with the
+seven-bit sensing array (CI run at 07a3d12), because the resolution scales with
+the sensing node's capacitance, now about 470 fF against 660 fF, and the weak
+stage-1 pair has twice its area. The hot corners are the worst, because stage
+1's flicker grows with temperature.
 
 The phase noise of each ring follows from L(f) = f0²·S_y(f)/(2f²). It falls as
 1/f³ below the corner where h/f meets the white part and as 1/f² above it.
@@ -622,8 +673,10 @@ Layout
 
 .. image:: ro_pair_layout.png
 
-ro_pair is 161.0 x 61.4 um (9878 um²), DRC clean in the kit's deck and matched
-by LVS (``signoff run signoff/ro_pair.toml``). The rings sit in the middle with
-their four tap buffers, each ring's trim array on its outer side, and c_ref's
-two halves beside the reference array. Ports are labels on metal at the
+ro_pair is 167.0 x 61.4 um (10,248 um²), DRC clean in the kit's deck and
+matched by LVS (``signoff run signoff/ro_pair.toml``). The rings sit in the
+middle with their four tap buffers, mirrored with their loaded-node routes.
+The reference array lies on the reference ring's outer side with c_ref's two
+halves between them, and the smaller sensing array lies at the same distance
+on the other side. Ports are labels on metal at the
 block's edges. The beat recovery and the counter are not drawn yet.

@@ -446,8 +446,8 @@ Findings past the specification
 
 The source is the third table of the Design review of the dhacf plan, from the
 review of the flicker-limited resolution, the quieter ring, the regulated ring
-supply and the four-electrode array. DR15 and DR18 are built here, and the
-others stand open with the part that will cover them.
+supply and the four-electrode array. DR15 and DR18 are built here, DR14 in
+part, and the others stand open with the part that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -463,11 +463,16 @@ others stand open with the part that will cover them.
        carry the process offset: about 41 kHz/fF at slow and 125 C on the
        nominal die, 38.5 to 40 on the worst sample.
      - high
-     - Open. Two-level trim, the reference array for the process part and
-       each five-bit sensing array for its channel's mismatch, comes with
-       the five-bit sensing array and the array.
-     - the sense bench at slow, 125 C on one array channel at the trimmed
-       code of the largest-offset sample (not built)
+     - Partly built. The five-bit sensing array is in the pair, held at
+       10000, and c_ref is sized so that the reference codes at slow and
+       fast sit about equally far from 64, so the reference array stays the
+       process knob. The sensing node at mid-code fell from about 660 to
+       about 470 fF, which lifts the sensitivity at slow and 125 C to
+       67.5 kHz/fF. The two-level trim and the array's own sense run come
+       with the array.
+     - CI sense bench at every corner and temperature (figures below); the
+       sense bench on one array channel at the trimmed code of the
+       largest-offset sample (not built)
    * - DR15
      - Resolution limited by stage 1's flicker, which grows as 1/V on a
        lower ring supply: about 110 to 195 aF at 1.2 V from the review's
@@ -478,8 +483,10 @@ others stand open with the part that will cover them.
        The model carries each ring's flicker as nine seeded sections, and
        the resolution row reads the expected spread of 20 gates, with the
        seeded record, the flicker part, the quantization part and the
-       beat's Allan deviation printed beside it. The ring supply stays at
-       vdd until the regulator, which must hold it at 1.00 V or more.
+       beat's Allan deviation printed beside it. The five-bit sensing array
+       took about 190 fF off the sensing node and the weak stage-1 pair has
+       twice its area. The ring supply stays at vdd until the regulator,
+       which must hold it at 1.00 V or more.
      - CI model bench at every corner (figures below)
    * - DR16
      - Start-up with a regulated ring supply: the start bench counts rises
@@ -539,3 +546,42 @@ The figures below are from the CI run of ``.ci/run`` on a clean clone at
        simulations 1412 s and 179.3 (cd4106d) and 1508 s and 192.1
        (00c8e48). The wall time is not met with margin and stays on the
        pending list.
+
+The quieter ring
+----------------
+
+The figures below are from the CI run of ``.ci/run`` on a clean clone at
+3ac1e8b (776 s, 97.1 core-minutes), with the five-bit sensing array, the
+fenced reference array and the larger weak stage-1 pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - id
+     - run
+     - outcome
+   * - DR14
+     - CI sense bench at every corner, -40 and 125 C; ``make wiring`` and
+       ``make trim_step``
+     - 67.5 kHz/fF at slow and 125 C, the least of all conditions, and 72.8
+       to 110 elsewhere (limit 40, target 46), against 47.9 before. The
+       sensing node at mid-code is about 470 fF: 330 fF of electrode, 65.9 fF
+       of sensing array, 8.3 fF of route and 64 to 72 fF of the ring's own
+       load. The sensing array spans 40.2 fF at typical, 6% of the electrode
+       either way. At sensing code 31 the node carries about 20 fF more, so
+       the sensitivity there is about 7% lower, still above 60 kHz/fF at
+       slow and 125 C (an estimate from the model's fit; the array's own run
+       is not built).
+   * - DR15
+     - CI model bench at every corner
+     - Stage-1 flicker at 1 Hz, input-referred, 7.2 to 10.8 uV/sqrt(Hz) at
+       the upper trip point and 9.5 to 16.2 at the lower, against 8.9 to
+       12.9 and 10.5 to 19.2 before. Resolution with flicker, expected over
+       20 gates, 89 aF at tt, 65 at slow, 118 at fast, 84 at xff and 101 at
+       xss (limit 200 aF, target 140), against 103 to 188 before. The
+       seeded records read 60 to 104 aF. xn1, xn2, xp1, xp2 and the feedback
+       pair carry the largest shares. The first cut of the ring, with four
+       times the feedback pair's area and longer snap devices, was quieter
+       still (73 aF at tt) but raised the supply ratio at fast to 3.48%, so
+       it was not kept (Design failures).

@@ -440,9 +440,15 @@ that scales the ratio. Only xn1 and xp1 keep twice their area. Their noise at
 fell from 1.82% to 1.02% in the same runs. rppd went to 0.72 um for the smaller
 node, and c_ref to 5.75 um plates.
 
-The same first cut gave these spreads over 20 samples of seed 2
-(``make supply_spread``): a mean of 2.45% and a sigma of 1.86% at slow, worst
-6.94%, and 3.09% and 1.62% at fast, worst 6.65%.
+Under mismatch the new sizing did not reach the row's 3%. The first cut gave
+a mean of 2.45% and a sigma of 1.86% at slow over 20 samples of seed 2
+(``make supply_spread``), worst 6.94%, and 3.09% and 1.62% at fast, worst
+6.65%. The ring as built gave 2.18% and 1.75% at slow, worst 7.91%, and 1.85%
+and 1.44% at fast, worst 6.60%, on the same samples, and 4.98% and 4.46% on
+CI's five samples (CI run at 3ac1e8b), against 3.60% and 3.23% with the
+seven-bit array. Twice the area on xn1 and xp1 alone divides only their share
+of the offset by 1.4, and three sigma stays near 7%, so the regulated ring
+supply remains the fix.
 
 A wider trip window
 -------------------
@@ -459,3 +465,22 @@ rail moves more with the supply. These runs used the first cut of the ring.
 The window stays at 0.63 and 0.26, and the
 trip-point rows of the dhacf configuration hold the upper trip point within
 0.55 to 0.7 of the supply and the lower within 0.2 to 0.32.
+
+Model fit runs near lock
+------------------------
+
+With c_ref sized for the five-bit array, the reference at code 64 runs within
+0.2% of the sensing ring at slow and xff, and the first CI run of the new ring
+(1150458) gave a model agreement of 1.04% at xff and 0.78% at slow, against
+0.14% and 0.07% before. In that fit run the sensing ring ran 0.05% slower than
+in the runs where the rings were 7% or more apart, so the two rings pulled
+each other, and the fit averaged the pulled period into the sensing ring's.
+Every fit run now keeps the rings 2.5% or more apart at every corner: the
+reference's mid-code run fills the sensing array, the sensing ring is read at
+mid-code where the reference runs 9% or more faster, and its slope comes from
+runs 50 fF either side of the electrode. ``signoff sim`` of the model bench
+gave 0.60% at xff and 0.32% at tt. What is left comes from the fenced array's
+deviation from a straight line between knots, up to 0.13 fF at typical
+(``make trim_step``), which more knots do not reduce because it follows the
+bits of each code, and from a single run's precision of about 1e-4 of a
+frequency, which is 0.25% of the beat.

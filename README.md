@@ -24,7 +24,7 @@ between two set trip points, and the third stage charges it through an rppd
 resistor. The period is then set mostly by that resistor and the node
 capacitance, which makes the beat ratio follow the electrode and little else.
 rppd keeps its value within 10% over process and moves by 170 ppm/K, so the
-ring runs at 42 to 67 MHz over all corners and temperatures. The reference
+ring runs at 43 to 69 MHz over all corners and temperatures. The reference
 ring's trim array is 127 unit cells, a 1.15 um cap_cmim with its own switch, so
 no wire is shared between bits, and a vss fence round every bottom plate keeps
 the steps within 0.89 to 1.07 fF at typical. The sensing ring carries a
@@ -41,46 +41,82 @@ first, with a 330 fF electrode. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives), with
 the crossings xff (ff, 1.32 V, -40 C, wcs) and xss (ss, 1.08 V, 125 C, bcs) as
 corners of the configuration too. Every figure comes from the CI run of
-`.ci/run` on a clean clone at 07a3d12 (`signoff run signoff/dhacf.toml`).
+`.ci/run` on a clean clone at 3ac1e8b (`signoff run signoff/dhacf.toml`), and
+the figure in brackets from the CI run at 07a3d12, before the five-bit sensing
+array, the fenced reference array and the larger weak stage-1 pair.
 signoff's own table marks the analog runs "schematic", because part of the
-chain is; the cells.spice of each run holds the extracted ro_pair. The model
-rows come from the real-number model fitted at each corner on the extracted
-core, the logic rows from Icarus and the flow rows from the stock OpenROAD flow.
-The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and
-max.
+chain is; the cells.spice of each run holds the extracted ro_pair. The
+trip-point rows are the schematic stage 1 alone. The model rows come from the
+real-number model fitted at each corner on the extracted core, the logic rows
+from Icarus and the flow rows from the stock OpenROAD flow. The datasheet
+(`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | row | limit | tt | slow | fast | xff | xss |
 |---|---|---|---|---|---|---|
-| function: beat error, two edges per beat | 1% | 0.066% | 0.037% | 0.173% | 0.043% | 0.204% |
-| startup | 2 us | 0.91 us | 0.89 us | 0.92 us | 0.91 us | 0.93 us |
-| sensitivity at -40 C / 125 C, kHz/fF | 40 | 65.5 / 61.8 | 49.9 / 47.9 | 85.4 / 76.3 | 68.5 / 63.7 | 62.6 / 58.8 |
-| supply_ratio, 1.08 to 1.32 V | 3% | 1.20% | 1.75% | 1.83% | 1.49% | 1.58% |
-| supply_ratio_mismatch, 5 samples (open) | 3% | | 3.60% | 3.23% | | |
-| ripple, 50 mV at 20 MHz | 5% | 1.21% | | | | |
-| trim_residual, 10 samples | 1 fF | | 0.94 fF | 0.58 fF | | |
-| trim_offset, 10 samples (reported) | | | 51.3 fF | 38.6 fF | | |
-| power, chain | 0.3 mW | 0.142 mW | | | | |
-| resolution, 3 sigma, model with flicker, expected | 200 aF | 137 aF | 103 aF | 188 aF | 131 aF | 155 aF |
-| model_agreement, beat of model against transistors | 3% | 0.057% | 0.072% | 0.190% | 0.138% | 0.255% |
-| logic_bench failures / logic_reset unknown outputs | 0 | 0 / 0 | | | | |
-| flow slack at the slow / fast library corner | 0 ns | 0.340 / 0.110 ns | | | | |
-| flow violations | 0 | 0 | | | | |
-| counter power, routed, typical library (reported) | | 0.068 mW | | | | |
-| goal: chain and counter power | 0.3 mW | 0.210 mW | | | | |
-| temperature_ratio, -40 to 125 C (stretch) | 5% | 9.0% | 9.8% | 8.2% | 7.9% | 9.0% |
+| function: beat error, two edges per beat | 1% | 0.033% (0.066%) | 0.009% (0.037%) | 0.152% (0.173%) | 0.036% (0.043%) | 0.055% (0.204%) |
+| startup | 2 us | 0.90 us (0.91) | 0.90 us (0.89) | 0.91 us (0.92) | 0.90 us (0.91) | 0.92 us (0.93) |
+| sensitivity at -40 C / 125 C, kHz/fF | 40 | 91.5 / 82.0 (65.5 / 61.8) | 72.8 / 67.5 (49.9 / 47.9) | 110 / 97.3 (85.4 / 76.3) | 94.5 / 85.1 (68.5 / 63.7) | 84.6 / 77.9 (62.6 / 58.8) |
+| supply_ratio, 1.08 to 1.32 V | 3% | 1.48% (1.20%) | 1.45% (1.75%) | 2.17% (1.83%) | 1.31% (1.49%) | 1.69% (1.58%) |
+| supply_ratio_mismatch, 5 samples (open) | 3% | | 4.98% (3.60%) | 4.46% (3.23%) | | |
+| ripple, 50 mV at 20 MHz | 5% | 0.47% (1.21%) | | | | |
+| trim_residual, 10 samples | 1 fF | | 0.54 fF (0.94) | 0.46 fF (0.58) | | |
+| trim_offset, 10 samples (reported) | | | 27.2 fF (51.3) | 26.0 fF (38.6) | | |
+| power, chain | 0.3 mW | 0.127 mW (0.142) | | | | |
+| resolution, 3 sigma, model with flicker, expected | 200 aF | 89 aF (137) | 65 aF (103) | 118 aF (188) | 84 aF (131) | 101 aF (155) |
+| model_agreement, beat of model against transistors | 3% | 0.32% (0.057%) | 0.46% (0.072%) | 0.43% (0.190%) | 0.60% (0.138%) | 0.15% (0.255%) |
+| trip points, fraction of the supply (project rows) | 0.55 to 0.7 / 0.2 to 0.32 | 0.632 / 0.263 | 0.651 / 0.272 | 0.611 / 0.259 | 0.634 / 0.257 | 0.626 / 0.269 |
+| logic_bench failures / logic_reset unknown outputs | 0 | 0 / 0 (0 / 0) | | | | |
+| flow slack at the slow / fast library corner | 0 ns | 0.340 / 0.110 ns (the same) | | | | |
+| flow violations | 0 | 0 (0) | | | | |
+| counter power, routed, typical library (reported) | | 0.068 mW (0.068) | | | | |
+| goal: chain and counter power | 0.3 mW | 0.195 mW (0.210) | | | | |
+| temperature_ratio, -40 to 125 C (stretch) | 5% | 10.2% (9.0%) | 11.3% (9.8%) | 8.7% (8.2%) | 8.3% (7.9%) | 10.9% (9.0%) |
 
-At typical the chain runs at f_ref 56.18 MHz and f_s 53.98 MHz with a beat of
-2203 kHz (trim code 61). The trim codes chosen over the mismatch samples lie
-between 35 and 54 at slow and between 76 and 100 at fast, with steps of 1.66
-to 1.94 fF and 1.01 to 1.20 fF of electrode between the chosen code and the
-nearest other code measured. The step at slow is above the 1.6 fF that the
-trim budget set, and the residual reaches 0.94 fF. The supply ratio under
-mismatch reaches 3.60% at slow and 3.23% at fast, above 3%. `make
-ripple_steps`, outside CI on the tree of 2f0246d, moved f_ref from 54.76 to
-57.86 MHz with the trim code at typical, and the beat shift under ripple stayed
-between 0.48% and 1.90% (limit 5%). The ripple figure depends on which beat
-edges the window holds, because the ripple moves each edge, and it read 0.48%,
-0.71% and 1.21% in the three settings of the chain run that CI has used.
+At typical the chain runs at f_ref 56.18 MHz and f_s 53.94 MHz with a beat of
+2240 kHz (trim code 63). The trim codes chosen over the mismatch samples lie
+between 42 and 49 at slow and between 85 and 92 at fast, with steps of 1.17 to
+1.27 fF and 0.90 to 1.00 fF of electrode between the chosen code and the
+nearest other code measured, so the residual stays within 0.54 fF. The
+sensing node at mid-code is about 470 fF (Layout, below), against about 660 fF
+before, which raises the sensitivity by about 40% and lowers the
+flicker-limited resolution in proportion.
+
+Four rows moved the wrong way. The supply ratio at fast rose from 1.83% to
+2.17%, still within 3%. The model agreement rose to 0.15 to 0.60%, because the
+fenced reference array departs from a straight line between the model's knots
+by up to 0.13 fF and a single transistor run is precise to about 1e-4 of a
+frequency (Design failures, model fit runs near lock). The temperature ratio,
+a stretch row, rose by about 1.5 points. The supply ratio under mismatch
+reaches 4.98% at slow and 4.46% at fast on CI's five samples, above 3% and
+above the 3.60% and 3.23% of before, and stays on the pending list for the
+regulated ring supply. Five samples scatter widely: over 20 samples of
+another seed (`make supply_spread`, on the tree of 1150458, whose circuits and
+layout 3ac1e8b keeps) the sigma is 1.75% at slow and 1.44% at fast, against
+about 2.6% and 1.8% on a second draw of five with the seven-bit array.
+
+| corner | samples | mean | sigma | worst | mean + 3 sigma |
+|---|---|---|---|---|---|
+| slow | 20 | 2.18% | 1.75% | 7.91% (sample 20006) | 7.44% |
+| fast | 20 | 1.85% | 1.44% | 6.60% (sample 20006) | 6.17% |
+
+This is the baseline for the regulated ring supply, which must bring three
+sigma under 3%. The first cut of the new
+sizing, with four times the area on the feedback pair, gave a mean of 2.45%
+and 3.09% and a sigma of 1.86% and 1.62% over the same samples, and 3.48%
+at fast without mismatch (Design failures, stage-1 area and the supply ratio at
+fast).
+
+The trip-point rows hold stage 1's window, since a trip point near a rail or a
+narrow window makes the period follow the trip points' noise and offset more
+closely. Their planted fault, xn1 entered as 10.6 um wide instead of 1.06 um,
+moved the upper trip point to 0.38 to 0.49 of the supply and was caught at
+every corner in the same CI run, beside the three faults of before.
+
+`make ripple_steps`, outside CI on the tree of 2f0246d, moved f_ref from 54.76
+to 57.86 MHz with the trim code at typical, and the beat shift under ripple
+stayed between 0.48% and 1.90% (limit 5%), with the seven-bit sensing array.
+The ripple figure depends on which beat edges the window holds, because the
+ripple moves each edge.
 
 The resolution includes the flicker noise of the devices that decide stage 1's
 trip points, which does not average down over a gate and sets the figure at
@@ -93,15 +129,15 @@ consecutive 1 ms gates, flicker and white parts from the model's spectrum and
 quantization from a run without noise. Every noise figure is an estimate from
 `.noise`.
 
-| model figure at each corner | tt | slow | fast | xff | xss |
+| model figure at each corner, CI run at 3ac1e8b (07a3d12) | tt | slow | fast | xff | xss |
 |---|---|---|---|---|---|
-| stage-1 flicker at 1 Hz, upper / lower trip point, uV/sqrt(Hz) | 10.5 / 13.6 | 8.9 / 10.5 | 12.9 / 19.2 | 9.3 / 12.8 | 12.6 / 15.5 |
-| flicker level h of the reference ring | 4.7e-10 | 2.7e-10 | 8.2e-10 | 4.5e-10 | 5.4e-10 |
-| Allan deviation of the reference ring at 1 ms | 25 ppm | 19 ppm | 33 ppm | 25 ppm | 27 ppm |
-| Allan deviation of the beat at 1 ms | 1.98 kHz | 1.13 kHz | 3.24 kHz | 1.95 kHz | 2.06 kHz |
-| resolution, flicker alone, expected | 136 aF | 100 aF | 188 aF | 129 aF | 154 aF |
-| resolution, quantization alone | 18 aF | 25 aF | 16 aF | 20 aF | 20 aF |
-| resolution, one seeded record of 20 gates | 122 aF | 92 aF | 171 aF | 120 aF | 133 aF |
+| stage-1 flicker at 1 Hz, upper / lower trip point, uV/sqrt(Hz) | 8.9 / 12.0 (10.5 / 13.6) | 7.2 / 9.5 (8.9 / 10.5) | 10.8 / 16.2 (12.9 / 19.2) | 7.9 / 11.1 (9.3 / 12.8) | 10.5 / 13.7 (12.6 / 15.5) |
+| flicker level h of the reference ring | 3.6e-10 (4.7e-10) | 2.1e-10 (2.7e-10) | 5.8e-10 (8.2e-10) | 3.4e-10 (4.5e-10) | 4.1e-10 (5.4e-10) |
+| Allan deviation of the reference ring at 1 ms | 22 ppm (25) | 17 ppm (19) | 28 ppm (33) | 22 ppm (25) | 24 ppm (27) |
+| Allan deviation of the beat at 1 ms | 1.73 kHz (1.98) | 1.03 kHz (1.13) | 2.66 kHz (3.24) | 1.72 kHz (1.95) | 1.78 kHz (2.06) |
+| resolution, flicker alone, expected | 87 aF (136) | 63 aF (100) | 118 aF (188) | 82 aF (129) | 99 aF (154) |
+| resolution, quantization alone | 16 aF (18) | 15 aF (25) | 12 aF (16) | 15 aF (20) | 16 aF (20) |
+| resolution, one seeded record of 20 gates | 75 aF (122) | 60 aF (92) | 104 aF (171) | 70 aF (120) | 90 aF (133) |
 
 The resolution before flicker was included read 15.6 to 25.1 aF, the
 quantization and white jitter alone, in the CI run at 2f0246d.
@@ -224,49 +260,49 @@ folder of its own.
 
 ## Simulation cost
 
-The extracted core keeps the schematic's device count (a switch per trim unit,
-254 in all) and adds 2569 wiring capacitors, so a transient spends nearly all
-its time loading the devices (19 of 22 s in a 160 ns pair run at typical).
+The extracted core keeps the schematic's device count and adds the wiring
+capacitors, so a transient spends nearly all its time loading the devices.
+With the five-bit sensing array the core holds 96 fewer units and their
+switches, and every bench runs in about half the CPU time it took before.
 `.ci/run` prints the CPU time of the whole run at its end, user and system of
 every process that it waited for, and every bench prints its own as
 `cpu_minutes`, which `make cost RUN=...` tabulates by bench and corner.
 
-The CI run at 07a3d12 took 1418 s on 8 cores and 178.1 core-minutes, against a
-budget of 200 core-minutes and 25 minutes. Two later runs of the same
-simulations took 1412 s and 179.3 core-minutes (cd4106d) and 1508 s and 192.1
-core-minutes (00c8e48), so the CPU budget holds while the wall time passes 25
-minutes in some runs, and `ci_wall_time` stays on the pending list. The last
-CI run before this work, at 2f0246d, took 2541 s with every core busy throughout, about 340
-core-minutes. The table gives the core-minutes of each bench and corner in the
-run at 07a3d12, from `make cost`; the faults rerun their rows at every corner
-in a copy of the project.
+The CI run at 3ac1e8b took 776 s on 8 cores and 97.1 core-minutes, and the
+one before it at 1150458, with the model's former fit runs, 789 s and 98.9
+core-minutes, against a budget of 200 core-minutes and 25 minutes. Runs of the
+same work with the seven-bit sensing array took 1412 to 1508 s and 178.1 to
+192.1 core-minutes (07a3d12, cd4106d, 00c8e48), and the last CI run before
+the cost work, at 2f0246d, 2541 s and about 340 core-minutes. The table gives
+the core-minutes of each bench and corner in the run at 3ac1e8b, from `make
+cost`; the faults rerun their rows at every corner in a copy of the project.
+The trip-point deck and its fault print no CPU figure and take a few seconds.
 
 | bench | tt | fast | slow | xff | xss | total |
 |---|---|---|---|---|---|---|
-| chain | 5.9 | 5.9 | 6.5 | 6.4 | 5.2 | 29.8 |
-| flow | 2.9 |  |  |  |  | 2.9 |
-| logic | 0.5 |  |  |  |  | 0.5 |
-| model | 3.4 | 4.1 | 2.8 | 4.1 | 3.8 | 18.2 |
-| ripple | 10.2 |  |  |  |  | 10.2 |
-| sense | 2.8 (2 runs) | 3.1 (2 runs) | 3.2 (2 runs) | 2.6 (2 runs) | 2.6 (2 runs) | 14.2 |
-| start | 1.8 | 2.2 | 1.2 | 1.9 | 1.4 | 8.6 |
-| supply | 1.6 | 10.0 (6 runs) | 13.7 (6 runs) | 1.6 | 1.5 | 28.3 |
-| temp | 2.2 | 2.6 | 2.3 | 2.0 | 2.0 | 11.2 |
-| trim |  | 14.5 (10 runs) | 15.0 (10 runs) |  |  | 29.5 |
+| chain | 3.0 | 3.2 | 3.6 | 3.5 | 2.9 | 16.2 |
+| flow | 2.2 |  |  |  |  | 2.2 |
+| logic | 0.3 |  |  |  |  | 0.3 |
+| model | 2.0 | 2.1 | 1.8 | 2.1 | 1.8 | 9.7 |
+| ripple | 5.5 |  |  |  |  | 5.5 |
+| sense | 1.2 (2 runs) | 1.5 (2 runs) | 1.3 (2 runs) | 1.3 (2 runs) | 1.3 (2 runs) | 6.7 |
+| start | 1.1 | 1.4 | 0.7 | 1.0 | 0.8 | 5.0 |
+| supply | 0.8 | 5.1 (6 runs) | 7.0 (6 runs) | 1.0 | 0.8 | 14.8 |
+| temp | 0.8 | 1.0 | 1.0 | 1.0 | 0.8 | 4.6 |
+| trim |  | 6.7 (10 runs) | 8.8 (10 runs) |  |  | 15.5 |
 | logic (faults/gate_one_cycle_long/run) | 0.3 |  |  |  |  | 0.3 |
-| model (faults/reference_bits_crossed/run) | 2.9 | 3.3 | 2.3 | 3.1 | 2.8 | 14.4 |
-| start (faults/ring_supply_on_ground/run) | 0.5 | 0.7 | 0.6 | 0.6 | 0.6 | 3.1 |
-| all |  |  |  |  |  | 171.2 |
+| model (faults/reference_bits_crossed/run) | 2.1 | 2.2 | 1.8 | 2.0 | 1.8 | 9.9 |
+| start (faults/ring_supply_on_ground/run) | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 2.0 |
+| all |  |  |  |  |  | 92.8 |
 
 A count in brackets is the number of bench runs at that corner, one for each
-temperature or sample. The benches add up to 171.2 core-minutes, and the
-Python set-up, the layout, the unit tests, the extractions and ro_pair's
-configuration make up the rest. Three earlier whole CI runs of this work took
-1630 s and 177.0 core-minutes (93b2965), 1517 s and 185.8 (7299226), and 1439
-s and 179.0 (bf8c539, red, because the flow inherited the job slots of `make
--j 2`), so runs of nearly the same work differ by about 5% in CPU time and
-10% in wall time on this machine.
+temperature or sample. The benches add up to 92.8 core-minutes, and the Python
+set-up, the layout, the unit tests, the extractions and ro_pair's configuration
+make up the rest. Runs of nearly the same work differed by about 5% in CPU time
+and 10% in wall time on this machine.
 
+The cost work of the flicker issue, below, was measured on the core with the
+seven-bit sensing array.
 Before the change the same benches were run once each with `signoff sim` on
 the tree of fb33f5c, one to six at a time on the 8 cores, and again on the new
 tree. Each figure includes the extraction of the core.
