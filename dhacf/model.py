@@ -42,8 +42,9 @@ FIT_RUNS = {
 # the run whose loaded-node slopes convert each ring's trip-point noise
 SLOPE_RUNS = {"sense": "code32", "ref": "code64"}
 
-# c_ref as drawn, two 9.93 um cap_cmim plates, an estimate
-# It only offsets the reference ring's load, and t0_ref absorbs any error in it.
+# c_ref of the seven-bit design, two 9.93 um cap_cmim plates, kept as an offset
+# The drawn c_ref is now two 5.75 um plates, about 101 fF. The constant only
+# offsets the reference ring's load, and t0_ref absorbs the difference exactly.
 C_REF_DRAWN = 299e-15
 
 
