@@ -42,6 +42,23 @@ START_DECK = ROOT / "benches" / "start.sp"
 START_STOPS = (1.3e-6, 2.05e-6)
 START_STEP = 400e-12
 
+# the ring pair on the regulated ring supply from a 1 us ramp, one run past the 2 us
+# start-up limit. The reference and the ring supply settle against their mean over
+# the last 200 ns, averaged over 25 ns, about one period of the slowest ring, so
+# the ring's own ripple does not count. The level with a resistor for the rings is
+# the mean over the last microsecond of a 25 us run, long enough for the
+# regulator's integrator, which slews at about 0.07 V/us.
+RING_SUPPLY_DECK = ROOT / "benches" / "ring_supply.sp"
+RING_SUPPLY_STOP = 2.4e-6
+RING_SUPPLY_STEP = 100e-12
+RING_LINE_DECK = ROOT / "benches" / "ring_supply_line.sp"
+RING_LINE_STOP = 25e-6
+RING_LINE_STEP = 2e-9
+RING_LINE_MEAN = 1e-6
+SETTLE_WINDOW = 25e-9
+SETTLE_FINAL = 200e-9
+SETTLE_TOLERANCE = 0.01
+
 # square ripple, peak to peak, at the bench supply
 RIPPLE_VOLTS = 0.05
 RIPPLE_HZ = 20e6
@@ -346,7 +363,93 @@ def bench_start(condition):
     return 0
 
 
+def settled(time, wave, final=None):
+    # Against the given final value, or else the run's own, whose trend over the
+    # final window must not move by half the band. A supply outside the band at
+    # the run's end is reported at the run length.
+    if final is None:
+        tail = time >= time[-1] - SETTLE_FINAL
+        slope = np.polyfit(time[tail], wave[tail], 1)[0]
+        final = measure.moving_average(time, wave, SETTLE_FINAL)[1][-1]
+        if abs(slope) * SETTLE_FINAL > 0.5 * SETTLE_TOLERANCE * abs(final):
+            return time[-1], final
+    try:
+        return measure.settle_time(time, wave, SETTLE_WINDOW, SETTLE_TOLERANCE, SETTLE_FINAL,
+                                   final)
+    except measure.MeasurementError as error:
+        if "at the record's end" not in str(error):
+            raise
+        return time[-1], final
+
+
+def ring_supply_figures(folder, level=None, name="ring_supply.dat"):
+    # level is vdd_ring's settled value, from the long run with a resistor
+    time, vectors = measure.read_wrdata(Path(folder) / name)
+    if len(vectors) != 5:
+        raise BenchError(f"{name} holds {len(vectors)} vectors, the two ring taps, the ring "
+                         f"supply, the reference and the supply current expected")
+    tap_s, tap_r, rail, reference, current = vectors.values()
+    starts = [measure.start_time(time, wave, rail) for wave in (tap_s, tap_r)]
+    if None in starts:
+        stopped = [tap for tap, start in zip(list(vectors)[:2], starts) if start is None]
+        print(f"ring_supply: {', '.join(stopped)} did not swing across the ring supply within "
+              f"{time[-1] * 1e6:.3g} us", file=sys.stderr)
+        started = time[-1]
+    else:
+        started = max(starts)
+    tail = time[-1] - SETTLE_FINAL
+    mean, ripple = measure.rail_figures(time, rail, tail)
+    window = time >= tail
+    supply_current = -np.trapezoid(current[window], time[window]) / (time[window][-1] - tail)
+    return dict(started=started, vdd_ring=settled(time, rail, level),
+                vref=settled(time, reference),
+                level=mean, ripple=ripple, current=supply_current)
+
+
+def ring_level(folder, name="ring_supply_line.dat"):
+    time, vectors = measure.read_wrdata(Path(folder) / name)
+    if len(vectors) != 2:
+        raise BenchError(f"{name} holds {len(vectors)} vectors, the ring supply and the "
+                         f"reference expected")
+    return measure.rail_figures(time, list(vectors.values())[0], time[-1] - RING_LINE_MEAN)[0]
+
+
+def bench_ring_supply(condition):
+    # the settled level comes first, from the long runs with a resistor for the rings
+    levels = {}
+    for vdd in SUPPLIES:
+        name = int(round(vdd * 100))
+        header = condition.at(vdd=vdd) if abs(vdd - condition.vdd) > 1e-6 else condition.header
+        line_folder = condition.folder / f"ring_supply_line_{name}"
+        spice.run_bench(RING_LINE_DECK, line_folder,
+                        dict(stop=spice.number(RING_LINE_STOP), step=spice.number(RING_LINE_STEP)),
+                        {"header.spice": header, "netlist.spice": condition.netlist},
+                        outputs=["ring_supply_line.dat"])
+        levels[vdd] = ring_level(line_folder)
+        report(f"vdd_ring_{name}", levels[vdd])
+    report("line_mv", 1e3 * (max(levels.values()) - min(levels.values())))
+    own = min(levels, key=lambda vdd: abs(vdd - condition.vdd))
+
+    folder = condition.folder / "ring_supply"
+    spice.run_bench(RING_SUPPLY_DECK, folder,
+                    dict(stop=spice.number(RING_SUPPLY_STOP), step=spice.number(RING_SUPPLY_STEP)),
+                    {"header.spice": condition.header, "netlist.spice": condition.netlist},
+                    outputs=["ring_supply.dat"])
+    figures = ring_supply_figures(folder, levels[own])
+    report("ring_start_us", figures["started"] * 1e6)
+    for label in ("vdd_ring", "vref"):
+        settle, final = figures[label]
+        report(f"{label}_settle_us", settle * 1e6)
+        report(f"{label}_final_v", final)
+    report("supply_settle_us", 1e6 * max(figures["vdd_ring"][0], figures["vref"][0]))
+    report("vdd_ring_end_v", figures["level"])
+    report("ring_ripple_mv", figures["ripple"] * 1e3)
+    report("supply_current_ua", figures["current"] * 1e6)
+    return 0
+
+
 BENCHES = {
+    "ring_supply": bench_ring_supply,
     "start": bench_start,
     "chain": bench_chain,
     "sense": bench_sense,

@@ -179,30 +179,103 @@ def worst(figures, larger_is_worse):
 
 
 def level_crossings(time, value, level, direction):
+    # level is a number or a waveform on the same time points, such as a supply
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1:
         raise MeasurementError("time and value must be 1-d arrays of one length")
     if direction not in ("rise", "fall"):
         raise MeasurementError(f"direction must be 'rise' or 'fall', not {direction!r}")
-    before, after = value[:-1], value[1:]
+    level = np.broadcast_to(np.asarray(level, dtype=float), value.shape) \
+        if np.ndim(level) == 0 else np.asarray(level, dtype=float)
+    if level.shape != value.shape:
+        raise MeasurementError("a level waveform must have the signal's length")
+    above = value - level
+    before, after = above[:-1], above[1:]
     if direction == "rise":
-        found = np.nonzero((before < level) & (after >= level))[0]
+        found = np.nonzero((before < 0) & (after >= 0))[0]
     else:
-        found = np.nonzero((before > level) & (after <= level))[0]
-    v0, v1 = before[found], after[found]
-    return time[found] + (level - v0) * (time[found + 1] - time[found]) / (v1 - v0)
+        found = np.nonzero((before > 0) & (after <= 0))[0]
+    d0, d1 = before[found], after[found]
+    return time[found] + -d0 * (time[found + 1] - time[found]) / (d1 - d0)
 
 
-def start_time(time, value, vdd, swings=3):
-    # started once the swing-th rise past 90% and the swing-th fall past 10% of vdd are both seen
-    if vdd <= 0:
+def start_time(time, value, supply, swings=3):
+    # started once the swing-th rise past 90% and the swing-th fall past 10% of
+    # the supply are both seen; supply is a number or the ring's own supply waveform,
+    # whose edges count only while it stands above half its peak
+    supply = np.asarray(supply, dtype=float)
+    if np.max(supply) <= 0 or not np.all(np.isfinite(supply)):
         raise MeasurementError("supply must be positive")
-    rises = level_crossings(time, value, 0.9 * vdd, "rise")
-    falls = level_crossings(time, value, 0.1 * vdd, "fall")
+    rises = level_crossings(time, value, 0.9 * supply, "rise")
+    falls = level_crossings(time, value, 0.1 * supply, "fall")
+    if supply.ndim:
+        time = np.asarray(time, dtype=float)
+        powered = time[supply >= 0.5 * np.max(supply)]
+        if len(powered) == 0:
+            return None
+        rises, falls = rises[rises >= powered[0]], falls[falls >= powered[0]]
     if len(rises) < swings or len(falls) < swings:
         return None
     return max(rises[swings - 1], falls[swings - 1])
+
+
+def moving_average(time, value, window):
+    # mean over the window that ends at each time point, from the window's end on
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and value must be 1-d arrays of one length, two points or more")
+    if window <= 0:
+        raise MeasurementError("averaging window must be positive")
+    if time[-1] - time[0] < window:
+        raise MeasurementError(f"record of {time[-1] - time[0]:.4g} s is shorter than the "
+                               f"{window:.4g} s window")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    kept = time >= time[0] + window
+    earlier = np.interp(time[kept] - window, time, integral)
+    return time[kept], (integral[kept] - earlier) / window
+
+
+def settle_time(time, value, window, tolerance, final_window=None, final=None):
+    # The final value is the mean over the record's last final_window unless it is
+    # given, and the signal is averaged over window first so that a ripple faster
+    # than that does not count. The settle time is where the average last leaves
+    # the band.
+    final_window = final_window or window
+    if not 0 < tolerance < 1:
+        raise MeasurementError("tolerance is a fraction between 0 and 1")
+    times, averages = moving_average(time, value, window)
+    if final is None:
+        final = moving_average(time, value, final_window)[1][-1]
+    if final == 0:
+        raise MeasurementError("final value is zero, so no relative band can be set")
+    outside = np.nonzero(np.abs(averages - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return times[0], final
+    last = outside[-1]
+    if last + 1 >= len(times):
+        raise MeasurementError("the average is outside the band at the record's end")
+    return times[last + 1], final
+
+
+def rail_figures(time, value, start):
+    # mean, and peak to peak about the straight-line trend, from start on
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasurementError("time and value must be 1-d arrays of one length")
+    kept = time >= start
+    if np.count_nonzero(kept) < 3 or time[-1] <= start:
+        raise MeasurementError(f"fewer than three points after {start:.4g} s")
+    time, value = time[kept], value[kept]
+    if not np.all(np.isfinite(value)):
+        raise MeasurementError("the supply waveform holds a value that is not a number")
+    span = time[-1] - time[0]
+    mean = np.trapezoid(value, time) / span
+    slope, offset = np.polyfit(time - time[0], value, 1)
+    residue = value - (offset + slope * (time - time[0]))
+    return mean, float(np.max(residue) - np.min(residue))
 
 
 def period_slope(f_before, f_after, step):

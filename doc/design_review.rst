@@ -446,8 +446,8 @@ Findings past the specification
 
 The source is the third table of the Design review of the dhacf plan, from the
 review of the flicker-limited resolution, the quieter ring, the regulated ring
-supply and the four-electrode array. DR15 and DR18 are built here, DR14 in
-part, and the others stand open with the part that will cover them.
+supply and the four-electrode array. DR15 and DR18 are built here, DR14 and
+DR16 in part, and the others stand open with the part that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -486,15 +486,20 @@ part, and the others stand open with the part that will cover them.
        beat's Allan deviation printed beside it. The five-bit sensing array
        took about 190 fF off the sensing node and the weak stage-1 pair has
        twice its area. The ring supply stays at vdd until the regulator,
-       which must hold it at 1.00 V or more.
+       which must hold it at 1.00 V or more. The regulator's divider sets
+       vdd_ring to 29/21 of the reference, about 1.03 V, which leaves about
+       50 mV of dropout at vdd = 1.08 V.
      - CI model bench at every corner (figures below)
    * - DR16
      - Start-up with a regulated ring supply: the start bench counts rises
        past 0.9 vdd, which a tap on a 1.00 V rail never reaches.
      - high
-     - Open, with the regulated ring supply: the start bench then measures
-       the taps against the ring's own supply.
-     - the start bench with the reference and regulator (not built)
+     - Partly built. The ring_supply bench runs the extracted pair on
+       ring_ref and ring_ldo from a 1 us ramp and measures the taps against
+       vdd_ring, and vdd_ring against its settled level within 1%. dhacf
+       still joins the rings' supply to vdd, so the start bench of the macro
+       keeps measuring against vdd.
+     - CI ring_supply bench at every corner (figures below)
    * - DR17
      - Standby of a ring stopped by en, with one Schmitt feedback leg
        conducting from rail to rail in either rest state of the node.

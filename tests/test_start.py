@@ -9,15 +9,14 @@ from dhacf.measure import MeasurementError
 VDD = 1.2
 
 
-def ramp_then_square(time, start, period, duty=0.5, edge=100e-12):
+def ramp_then_square(time, start, period, duty=0.5, edge=100e-12, high=VDD):
     # held low until start, then a square wave with finite edges
     phase = np.mod(time - start, period)
-    high = phase < duty * period
-    value = np.where(high, VDD, 0.0)
+    value = np.where(phase < duty * period, high, 0.0)
     rising = phase < edge
-    value = np.where(rising, VDD * phase / edge, value)
+    value = np.where(rising, high * phase / edge, value)
     falling = (phase >= duty * period) & (phase < duty * period + edge)
-    value = np.where(falling, VDD * (1 - (phase - duty * period) / edge), value)
+    value = np.where(falling, high * (1 - (phase - duty * period) / edge), value)
     return np.where(time < start, 0.0, value)
 
 

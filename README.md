@@ -145,6 +145,38 @@ quantization and white jitter alone, in the CI run at 2f0246d.
 Rows that are not met or not built yet are listed in `signoff/pending`, with
 the figure and the reason, and are printed by every CI run.
 
+## Ring supply
+
+ring_ref and ring_ldo make a regulated supply for the rings, vdd_ring, from vdd.
+ring_ref is a sub-volt bandgap: an npn13G2 pair at 1:8, rhigh ratios and
+self-cascoded pmos mirrors set vref near 0.746 V, an nmos-input amplifier
+holds the loop, and a kick pulls the mirror gate down until vref rises.
+ring_ldo sets vdd_ring to 29/21 of vref, about 1.03 V, which leaves about
+50 mV of dropout at vdd = 1.08 V. Its pmos pass device mirrors about fifty
+times the current of a narrow diode on its gate, so the loop's unity gain stays
+near 2 to 5 MHz from no load to 150 uA. A fast proportional pair and a slow
+integrator steer the diode's current, 50 pF of pmos in accumulation decouples
+the rail, and pd high powers both down.
+
+dhacf still joins vdd_ring to vdd. With the reference and regulator in the
+macro, ngspice did not find the macro's operating point at fast, at 1.08 V and
+on several mismatch samples, and every pair run starts from one (Design
+failures, pair runs on the regulated rail). Until that is solved the ring
+supply is checked in benches of its own:
+
+| bench | what it runs | figures |
+|---|---|---|
+| `ldo_loop` | the regulator's loop broken at the error amplifier's input, from no load to 150 uA, and the operating point of both blocks | phase margin with the rings stopped and running, unity gain, quiescent current |
+| `ref_loop` | the reference's loop broken at its mirror gate, with voltage and current injected in turn | phase margin, unity gain, dc loop gain |
+| `ring_supply` | the extracted pair on both blocks from a 1 us ramp to 2.4 us, and the blocks with 16 kohm for the rings for 25 us at 1.08, 1.2 and 1.32 V | ring start against vdd_ring, settling of vref and vdd_ring, level at each supply, line |
+
+The start-up row is not met: the integrator slews at about 0.066 V/us from
+0 V, so vdd_ring is still far below its level at 2.4 us, and the row is on
+the pending list with the three start-up aids that were tried (Design
+failures, ring supply start-up and the regulator's integrator). The compensation
+fault wires the integrator's capacitor to the pass gate and fails the phase
+margin row.
+
 ## Layout
 
 ro_pair is drawn by short Magic scripts, one a block, that place the kit's
