@@ -94,6 +94,13 @@ SOURCES = {
     "counter_power": "routed counter",
     "trip_upper": "schematic ring",
     "trip_lower": "schematic ring",
+    "ring_supply_phase_margin": "schematic regulator",
+    "ring_reference_phase_margin": "schematic reference",
+    "ring_supply_quiescent": "schematic reference and regulator",
+    "ring_supply_start": "extracted pair, schematic regulator",
+    "ring_supply_ring_start": "extracted pair, schematic regulator",
+    "ring_supply_low": "schematic regulator, resistive load",
+    "ring_supply_line": "schematic regulator, resistive load",
 }
 
 

@@ -79,7 +79,7 @@ fitted it on the extracted core, and the sensing array's step.
 
 .. characteristics-array begin
 
-Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at 3ac1e8b, the reference array against code 0.
+Made by ``python3 -m dhacf.plots`` from the model run at tt of CI run of .ci/run at ebe21f7, the reference array against code 0.
 
 =============  ==================
 trim_ref code  capacitance (fF)
@@ -168,7 +168,7 @@ each row runs at.
 
 .. characteristics begin
 
-Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 3ac1e8b.
+Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at ebe21f7.
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +344,69 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at 3ac1e8b.
      - open
      - slow, fast, 10 samples
      - extracted core
+   * - regulator loop, broken at the error amplifier's input, with no load and with 20 to 150 uA, schematic
+     - 54.1
+     - 58.1
+     - 72.6
+     - deg
+     - at least 45
+     - met
+     - tt, slow, fast, xff, xss
+     - schematic regulator
+   * - reference loop, broken at the mirror gate by voltage and current injection, schematic
+     - 55.5
+     - 68.2
+     - 78.4
+     - deg
+     - at least 45
+     - met
+     - tt, slow, fast, xff, xss
+     - schematic reference
+   * - ring_ref and ring_ldo from vdd with no load, schematic
+     - 8.11
+     - 8.11
+     - 8.11
+     - uA
+     - at most 15
+     - met
+     - tt
+     - schematic reference and regulator
+   * - vref within 1% of its final value and vdd_ring of its settled level from the start of a 1 us supply ramp, the extracted pair as load; the level is from a 25 us run with 16 kohm
+     - 2.4
+     - 2.4
+     - 2.4
+     - us
+     - at most 1.7
+     - open
+     - tt, slow, fast, xff, xss
+     - extracted pair, schematic regulator
+   * - both taps swinging across vdd_ring from the start of a 1 us supply ramp, as the start-up row on the regulated rail
+     - 0.647
+     - 0.824
+     - 1
+     - us
+     - at most 2
+     - met
+     - tt, slow, fast, xff, xss
+     - extracted pair, schematic regulator
+   * - vdd_ring at vdd = 1.08 V with 16 kohm for the rings, 25 us from a 1 us ramp
+     - 1.03
+     - 1.03
+     - 1.03
+     - V
+     - at least 1
+     - met
+     - tt, slow, fast, xff, xss
+     - schematic regulator, resistive load
+   * - vdd_ring from vdd = 1.08 to 1.32 V with 16 kohm for the rings, 25 us from a 1 us ramp
+     - 1.25
+     - 1.93
+     - 3.48
+     - mV
+     - at most 3
+     - open
+     - tt, slow, fast, xff, xss
+     - schematic regulator, resistive load
    * - stage 1's upper trip point as a fraction of the ring supply, schematic
      - 0.611
      - 0.632
@@ -400,7 +463,7 @@ core and checked against a transistor run at the code that the model picks.
 
 .. characteristics-model begin
 
-Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 3ac1e8b.
+Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at ebe21f7.
 
 .. list-table::
    :header-rows: 1
@@ -576,6 +639,35 @@ Made by ``python3 -m dhacf.plots`` from the model runs of CI run of .ci/run at 3
 
 .. characteristics-model end
 
+Ring supply
+-----------
+
+ring_ref and ring_ldo are built and checked on the extracted pair, but dhacf
+still joins the rings' supply to vdd, so no row above other than the ring
+supply's own runs the rings on the regulator. The figures below are from the
+CI run of .ci/run at ebe21f7, with the reference and regulator as schematics.
+The level is the mean over the last microsecond of a 25 us run with 16 kohm
+for the rings, and "at 2.4 us" is vdd_ring at the end of the run with the
+extracted pair, which has not settled.
+
+=======  =========  ===========  ===========  ===========  ==========  =========  ==========  ==========
+corner   vref (V)   vdd_ring at  vdd_ring at  vdd_ring at  line (mV)   at 2.4 us  regulator   reference
+                    1.08 V (V)   1.2 V (V)    1.32 V (V)               (V)        margin (deg)  margin (deg)
+=======  =========  ===========  ===========  ===========  ==========  =========  ==========  ==========
+tt       0.7460     1.0279       1.0292       1.0299       1.93        0.872      58.1        68.2
+slow     0.7484     1.0298       1.0321       1.0326       2.82        0.742      68.3        61.8
+fast     0.7474     1.0270       1.0291       1.0303       3.28        0.938      57.1        76.3
+xss      0.7440     1.0257       1.0280       1.0292       3.48        0.896      72.6        78.4
+xff      0.7483     1.0314       1.0322       1.0327       1.25        0.763      54.1        55.5
+=======  =========  ===========  ===========  ===========  ==========  =========  ==========  ==========
+
+The quiescent current of both blocks is 8.1 uA at typical. Both rings start
+within 0.65 to 1.0 us against vdd_ring, but vdd_ring is still 0.1 to 0.3 V
+below its level at 2.4 us, because the regulator's integrator slews at about
+0.07 V/us from 0 V. The start-up row, the line at fast and xss, the ripple on
+vdd_ring, its rejection of supply ripple at 20 MHz and the rows that need the
+rings on the regulator are on the pending list.
+
 Noise and resolution
 --------------------
 
@@ -621,7 +713,7 @@ corner of the CI run.
 
 .. characteristics-noise begin
 
-Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of CI run of .ci/run at 3ac1e8b, an estimate from .noise.
+Made by ``python3 -m dhacf.plots`` from the noise runs of the model bench at tt of CI run of .ci/run at ebe21f7, an estimate from .noise.
 
 ===========  =========  ==============================================
 trip point   frequency  largest devices (share of output noise)

@@ -590,3 +590,32 @@ fenced reference array and the larger weak stage-1 pair.
        times the feedback pair's area and longer snap devices, was quieter
        still (73 aF at tt) but raised the supply ratio at fast to 3.48%, so
        it was not kept (Design failures).
+
+The ring supply
+---------------
+
+The figures below are from the CI run of ``.ci/run`` on a clean clone at
+ebe21f7 (1238 s, 132.5 core-minutes), with ring_ref and ring_ldo as schematics
+and dhacf still joining the rings' supply to vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - id
+     - run
+     - outcome
+   * - DR15
+     - CI ring_supply bench at every corner, the level with 16 kohm for the
+       rings after 25 us
+     - vdd_ring 1.026 to 1.033 V over the corners at 1.08, 1.2 and 1.32 V,
+       1.026 V or more at vdd = 1.08 V (limit 1.00 V). The resolution and
+       sensitivity rows still run the rings on vdd, so the cost of the lower
+       supply in flicker and sensitivity is not yet measured.
+   * - DR16
+     - CI ring_supply bench at every corner, the extracted pair from a 1 us
+       ramp to 2.4 us
+     - Both taps swing across vdd_ring within 0.65 to 1.0 us (limit 2 us),
+       and vref settles within 1.05 to 1.17 us. vdd_ring is still 0.1 to
+       0.3 V below its level at 2.4 us, so the row of 1.7 us is not met and
+       is on the pending list with the start-up aids that were tried.

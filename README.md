@@ -170,10 +170,16 @@ supply is checked in benches of its own:
 | `ref_loop` | the reference's loop broken at its mirror gate, with voltage and current injected in turn | phase margin, unity gain, dc loop gain |
 | `ring_supply` | the extracted pair on both blocks from a 1 us ramp to 2.4 us, and the blocks with 16 kohm for the rings for 25 us at 1.08, 1.2 and 1.32 V | ring start against vdd_ring, settling of vref and vdd_ring, level at each supply, line |
 
-The start-up row is not met: the integrator slews at about 0.066 V/us from
-0 V, so vdd_ring is still far below its level at 2.4 us, and the row is on
-the pending list with the three start-up aids that were tried (Design
-failures, ring supply start-up and the regulator's integrator). The compensation
+In the CI run at ebe21f7 the regulator's phase margin was 54 to 73 degrees
+and the reference's 55 to 78, both blocks drew 8.1 uA at typical, vdd_ring
+settled at 1.026 to 1.033 V over the corners and supplies, and both rings
+started within 0.65 to 1.0 us against vdd_ring. The line was 1.25 to 2.82 mV
+but 3.28 mV at fast and 3.48 mV at xss, both at 125 C, where the reference's
+own line is highest. The start-up row is not met: the integrator slews at
+about 0.066 V/us from 0 V, so vdd_ring is still 0.1 to 0.3 V below its level
+at 2.4 us. Both rows are on the pending list, the start-up row with the three
+start-up aids that were tried (Design failures, ring supply start-up and the
+regulator's integrator). The compensation
 fault wires the integrator's capacitor to the pass gate and fails the phase
 margin row.
 
@@ -300,35 +306,40 @@ switches, and every bench runs in about half the CPU time it took before.
 every process that it waited for, and every bench prints its own as
 `cpu_minutes`, which `make cost RUN=...` tabulates by bench and corner.
 
-The CI run at 3ac1e8b took 776 s on 8 cores and 97.1 core-minutes, and the
+The CI run at ebe21f7, the first with the ring supply's benches, took 1238 s
+on 8 cores and 132.5 core-minutes, against a budget of 200 core-minutes and 25
+minutes. The ring_supply bench adds 18.2 core-minutes, nearly all in its run of
+the extracted pair from the supply ramp, and the loop benches and their fault
+take seconds. The CI run at 3ac1e8b took 776 s and 97.1 core-minutes, and the
 one before it at 1150458, with the model's former fit runs, 789 s and 98.9
-core-minutes, against a budget of 200 core-minutes and 25 minutes. Runs of the
-same work with the seven-bit sensing array took 1412 to 1508 s and 178.1 to
-192.1 core-minutes (07a3d12, cd4106d, 00c8e48), and the last CI run before
-the cost work, at 2f0246d, 2541 s and about 340 core-minutes. The table gives
-the core-minutes of each bench and corner in the run at 3ac1e8b, from `make
-cost`; the faults rerun their rows at every corner in a copy of the project.
-The trip-point deck and its fault print no CPU figure and take a few seconds.
+core-minutes. Runs of the same work with the seven-bit sensing array took 1412
+to 1508 s and 178.1 to 192.1 core-minutes (07a3d12, cd4106d, 00c8e48), and
+the last CI run before the cost work, at 2f0246d, 2541 s and about 340
+core-minutes. The table gives the core-minutes of each bench and corner in the
+run at ebe21f7, from `make cost`; the faults rerun their rows at every corner
+in a copy of the project. The trip-point deck, the loop decks and their faults
+print no CPU figure and take a few seconds.
 
 | bench | tt | fast | slow | xff | xss | total |
 |---|---|---|---|---|---|---|
-| chain | 3.0 | 3.2 | 3.6 | 3.5 | 2.9 | 16.2 |
-| flow | 2.2 |  |  |  |  | 2.2 |
-| logic | 0.3 |  |  |  |  | 0.3 |
-| model | 2.0 | 2.1 | 1.8 | 2.1 | 1.8 | 9.7 |
-| ripple | 5.5 |  |  |  |  | 5.5 |
-| sense | 1.2 (2 runs) | 1.5 (2 runs) | 1.3 (2 runs) | 1.3 (2 runs) | 1.3 (2 runs) | 6.7 |
-| start | 1.1 | 1.4 | 0.7 | 1.0 | 0.8 | 5.0 |
-| supply | 0.8 | 5.1 (6 runs) | 7.0 (6 runs) | 1.0 | 0.8 | 14.8 |
-| temp | 0.8 | 1.0 | 1.0 | 1.0 | 0.8 | 4.6 |
-| trim |  | 6.7 (10 runs) | 8.8 (10 runs) |  |  | 15.5 |
-| logic (faults/gate_one_cycle_long/run) | 0.3 |  |  |  |  | 0.3 |
-| model (faults/reference_bits_crossed/run) | 2.1 | 2.2 | 1.8 | 2.0 | 1.8 | 9.9 |
-| start (faults/ring_supply_on_ground/run) | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 2.0 |
-| all |  |  |  |  |  | 92.8 |
+| chain | 3.7 | 3.9 | 4.2 | 4.4 | 3.5 | 19.8 |
+| flow | 2.3 |  |  |  |  | 2.3 |
+| logic | 0.4 |  |  |  |  | 0.4 |
+| model | 2.5 | 2.5 | 2.1 | 2.4 | 2.1 | 11.5 |
+| ring_supply | 3.8 | 4.4 | 3.0 | 3.5 | 3.5 | 18.2 |
+| ripple | 6.2 |  |  |  |  | 6.2 |
+| sense | 1.4 (2 runs) | 1.6 (2 runs) | 1.6 (2 runs) | 1.6 (2 runs) | 1.8 (2 runs) | 8.1 |
+| start | 1.4 | 1.6 | 0.8 | 1.3 | 1.0 | 6.1 |
+| supply | 1.0 | 6.2 (6 runs) | 8.2 (6 runs) | 1.3 | 0.9 | 17.5 |
+| temp | 0.8 | 1.0 | 1.0 | 1.0 | 0.9 | 4.8 |
+| trim |  | 7.9 (10 runs) | 9.7 (10 runs) |  |  | 17.6 |
+| logic (faults/gate_one_cycle_long/run) | 0.4 |  |  |  |  | 0.4 |
+| model (faults/reference_bits_crossed/run) | 2.2 | 2.5 | 2.3 | 2.4 | 2.1 | 11.6 |
+| start (faults/ring_supply_on_ground/run) | 0.4 | 0.4 | 0.4 | 0.4 | 0.5 | 2.2 |
+| all |  |  |  |  |  | 126.6 |
 
 A count in brackets is the number of bench runs at that corner, one for each
-temperature or sample. The benches add up to 92.8 core-minutes, and the Python
+temperature or sample. The benches add up to 126.6 core-minutes, and the Python
 set-up, the layout, the unit tests, the extractions and ro_pair's configuration
 make up the rest. Runs of nearly the same work differed by about 5% in CPU time
 and 10% in wall time on this machine.
