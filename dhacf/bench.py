@@ -335,18 +335,23 @@ def bench_ripple_steps(condition):
     return 0
 
 
+def later_start(bench, time, taps, supply, swing):
+    # the later ring's start; a ring that has not started is reported at the run
+    # length, which fails the row
+    starts = [measure.start_time(time, wave, supply) for wave in taps.values()]
+    if None in starts:
+        stopped = [tap for tap, start in zip(taps, starts) if start is None]
+        print(f"{bench}: {', '.join(stopped)} did not swing {swing} within "
+              f"{time[-1] * 1e6:.3g} us", file=sys.stderr)
+        return time[-1]
+    return max(starts)
+
+
 def start_figures(folder, vdd, name="start.dat"):
     time, vectors = measure.read_wrdata(Path(folder) / name)
     if len(vectors) != 2:
         raise BenchError(f"{name} holds {len(vectors)} vectors, the two ring taps expected")
-    starts = [measure.start_time(time, wave, vdd) for wave in vectors.values()]
-    if None in starts:
-        # a ring that has not started is reported at the run length, which fails the row
-        stopped = [tap for tap, start in zip(vectors, starts) if start is None]
-        print(f"start: {', '.join(stopped)} did not swing rail to rail within "
-              f"{time[-1] * 1e6:.3g} us", file=sys.stderr)
-        return time[-1]
-    return max(starts)
+    return later_start("start", time, vectors, vdd, "rail to rail")
 
 
 def bench_start(condition):
@@ -388,19 +393,13 @@ def ring_supply_figures(folder, level=None, name="ring_supply.dat"):
     if len(vectors) != 5:
         raise BenchError(f"{name} holds {len(vectors)} vectors, the two ring taps, the ring "
                          f"supply, the reference and the supply current expected")
-    tap_s, tap_r, rail, reference, current = vectors.values()
-    starts = [measure.start_time(time, wave, rail) for wave in (tap_s, tap_r)]
-    if None in starts:
-        stopped = [tap for tap, start in zip(list(vectors)[:2], starts) if start is None]
-        print(f"ring_supply: {', '.join(stopped)} did not swing across the ring supply within "
-              f"{time[-1] * 1e6:.3g} us", file=sys.stderr)
-        started = time[-1]
-    else:
-        started = max(starts)
+    names = list(vectors)
+    rail, reference, current = (vectors[name] for name in names[2:])
+    started = later_start("ring_supply", time, {name: vectors[name] for name in names[:2]},
+                          rail, "across the ring supply")
     tail = time[-1] - SETTLE_FINAL
     mean, ripple = measure.rail_figures(time, rail, tail)
-    window = time >= tail
-    supply_current = -np.trapezoid(current[window], time[window]) / (time[window][-1] - tail)
+    supply_current = measure.rail_figures(time, -current, tail)[0]
     return dict(started=started, vdd_ring=settled(time, rail, level),
                 vref=settled(time, reference),
                 level=mean, ripple=ripple, current=supply_current)
