@@ -170,7 +170,8 @@ supply is checked in benches of its own:
 | `ref_loop` | the reference's loop broken at its mirror gate, with voltage and current injected in turn | phase margin, unity gain, dc loop gain |
 | `ring_supply` | the extracted pair on both blocks from a 1 us ramp to 2.4 us, and the blocks with 16 kohm for the rings for 25 us at 1.08, 1.2 and 1.32 V | ring start against vdd_ring, settling of vref and vdd_ring, level at each supply, line |
 
-In the CI run at ebe21f7 the regulator's phase margin was 54 to 73 degrees
+In the CI run at ebe21f7, with the reference and regulator as schematics and the
+pair extracted, the regulator's phase margin was 54 to 73 degrees
 and the reference's 55 to 78, both blocks drew 8.1 uA at typical, vdd_ring
 settled at 1.026 to 1.033 V over the corners and supplies, and both rings
 started within 0.65 to 1.0 us against vdd_ring. The line was 1.25 to 2.82 mV
