@@ -437,6 +437,12 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at ebe21f7.
 
 .. characteristics end
 
+The ripple row is read at the Schmitt output over the three beat periods that
+the chain bench counts. The beat wanders under ripple, so the figure depends on
+which beat edges the window holds: ``make ripple_steps`` (outside CI, tree of
+2f0246d, seven-bit sensing array) gave 0.48 to 1.90% at typical, at five trim
+codes about the trimmed one.
+
 The table below sets the main figures of the CI run of ``.ci/run`` at 3ac1e8b
 beside those of the CI run at 07a3d12, whose sensing ring carried a seven-bit
 array held at mid-code, the same as the reference's, on the extracted core of
@@ -452,7 +458,7 @@ trim step at slow, electrode                 1.17 to 1.27 fF   1.66 to 1.94 fF
 trim residual, 10 samples                    0.54 fF           0.94 fF
 supply ratio, 1.08 to 1.32 V                 2.17% (fast)      1.83% (fast)
 supply ratio, 5 mismatch samples             4.98% (slow)      3.60% (slow)
-ripple, 50 mV at 20 MHz                      0.47%             1.21%
+ripple, 50 mV at 20 MHz, one 3-beat window   0.47%             1.21%
 chain power, typical                         0.127 mW          0.142 mW
 model against transistors                    0.60% (xff)       0.255% (xss)
 temperature ratio (stretch)                  11.3% (slow)      9.8% (slow)
