@@ -656,16 +656,16 @@ The level is the mean over the last microsecond of a 25 us run with 16 kohm
 for the rings, and "at 2.4 us" is vdd_ring at the end of the run with the
 extracted pair, which has not settled.
 
-=======  =========  ===========  ===========  ===========  ==========  =========  ==========  ==========
-corner   vref (V)   vdd_ring at  vdd_ring at  vdd_ring at  line (mV)   at 2.4 us  regulator   reference
+=======  =========  ===========  ===========  ===========  ==========  =========  ============  ============
+corner   vref (V)   vdd_ring at  vdd_ring at  vdd_ring at  line (mV)   at 2.4 us  regulator     reference
                     1.08 V (V)   1.2 V (V)    1.32 V (V)               (V)        margin (deg)  margin (deg)
-=======  =========  ===========  ===========  ===========  ==========  =========  ==========  ==========
-tt       0.7460     1.0279       1.0292       1.0299       1.93        0.872      58.1        68.2
-slow     0.7484     1.0298       1.0321       1.0326       2.82        0.742      68.3        61.8
-fast     0.7474     1.0270       1.0291       1.0303       3.28        0.938      57.1        76.3
-xss      0.7440     1.0257       1.0280       1.0292       3.48        0.896      72.6        78.4
-xff      0.7483     1.0314       1.0322       1.0327       1.25        0.763      54.1        55.5
-=======  =========  ===========  ===========  ===========  ==========  =========  ==========  ==========
+=======  =========  ===========  ===========  ===========  ==========  =========  ============  ============
+tt       0.7460     1.0279       1.0292       1.0299       1.93        0.872      58.1          68.2
+slow     0.7484     1.0298       1.0321       1.0326       2.82        0.742      68.3          61.8
+fast     0.7474     1.0270       1.0291       1.0303       3.28        0.938      57.1          76.3
+xss      0.7440     1.0257       1.0280       1.0292       3.48        0.896      72.6          78.4
+xff      0.7483     1.0314       1.0322       1.0327       1.25        0.763      54.1          55.5
+=======  =========  ===========  ===========  ===========  ==========  =========  ============  ============
 
 The quiescent current of both blocks is 8.1 uA at typical. Both rings start
 within 0.65 to 1.0 us against vdd_ring, but vdd_ring is still 0.1 to 0.3 V
