@@ -440,8 +440,8 @@ Made by ``python3 -m dhacf.plots`` from CI run of .ci/run at ebe21f7.
 The ripple row is read at the Schmitt output over the three beat periods that
 the chain bench counts. The beat wanders under ripple, so the figure depends on
 which beat edges the window holds: ``make ripple_steps`` (outside CI, tree of
-2f0246d, seven-bit sensing array) gave 0.48 to 1.90% at typical, at five trim
-codes about the trimmed one.
+2f0246d, extracted core, seven-bit sensing array) gave 0.48 to 1.90% at
+typical, at five trim codes about the trimmed one.
 
 The table below sets the main figures of the CI run of ``.ci/run`` at 3ac1e8b
 beside those of the CI run at 07a3d12, whose sensing ring carried a seven-bit
